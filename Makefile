@@ -1,0 +1,44 @@
+# brisk-coil build and checks
+
+CORNER ?= tt
+SPEED ?= 1000k
+WORD ?= 00
+
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+# ss and ff name the locked slow_cold and fast_hot corners
+corner_name = $(if $(filter ss,$(1)),slow_cold,$(if $(filter ff,$(1)),fast_hot,$(1)))
+speed_khz = $(patsubst %k,%,$(SPEED))
+word_index = $(if $(filter 00,$(WORD)),0,$(if $(filter 01,$(WORD)),1,$(if $(filter 10,$(WORD)),2,$(if $(filter 11,$(WORD)),3,bad))))
+
+.PHONY: all tag words test check layout extract model sweep-power clean
+
+all: build/sequencer.spice
+
+build/sequencer.v: rtl/sequencer.sv scripts/synth.tcl
+	mkdir -p build
+	LIBERTY=$(LIBERTY) yosys -q -l build/synth.log -c scripts/synth.tcl
+
+build/sequencer.spice: build/sequencer.v scripts/netlist.tcl
+	tclsh scripts/netlist.tcl build/sequencer.v $(KIT_SPICE) $@
+
+tag: all
+	signoff sim signoff/tag.toml tag --corner $(call corner_name,$(CORNER))
+
+words: all
+	@test "$(word_index)" != bad || { echo "WORD must be 00, 01, 10 or 11"; exit 1; }
+	signoff sim signoff/tag.toml words --corner $(call corner_name,$(CORNER)) --at word=$(word_index) --at speed_khz=$(speed_khz)
+
+test:
+	tclsh tests/all.tcl
+
+check: all test
+	signoff run signoff/tag.toml
+
+layout extract model sweep-power:
+	@echo "make $@: not built yet; it stands in signoff/pending"
+	@exit 1
+
+clean:
+	rm -rf build

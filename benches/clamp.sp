@@ -1,0 +1,89 @@
+* clamp testbench: loop phase margin, broken at the shunt gate, over the clamp's current range
+.include circuits/clamp.spice
+
+* rectifier stand-in: a Norton source of 1 kohm with the 150 pF store
+inorton 0 rail dc 1m
+rsource rail 0 1k
+cstore rail 0 150p
+
+* loop opened at the shunt gate by double injection (a series voltage and a shunt current)
+xsense rail 0 senseout clamp_sense
+vinject shuntin senseout dc 0 ac 0
+iinject 0 shuntin dc 0 ac 0
+xshunt shuntin rail 0 clamp_shunt
+
+.control
+set num_threads=1
+setplot const
+let currents = vector(4)
+let currents[0] = 10u
+let currents[1] = 100u
+let currents[2] = 1m
+let currents[3] = 3.1m
+let worst = 1000
+let missing = 0
+let measured = 0
+let k = 0
+while k < 4
+  let target = currents[k]
+
+  * settle the source so that the clamp itself sinks the target current
+  let drive = target + 1.3/1k
+  let n = 0
+  while n < 5
+    alter inorton dc = drive
+    op
+    let clampcurrent = drive - v(rail)/1k
+    let drive = drive + (target - clampcurrent)
+    let n = n + 1
+  end
+  alter inorton dc = drive
+
+  * voltage injection, then current injection
+  alter vinject ac = 1
+  alter iinject ac = 0
+  ac dec 40 1k 10g
+  let voltageloop = -v(senseout)/v(shuntin)
+  set voltageplot = $curplot
+  alter vinject ac = 0
+  alter iinject ac = 1
+  ac dec 40 1k 10g
+  let currentloop = i(vinject)/(i(vinject) - 1)
+  let loop = ({$voltageplot}.voltageloop*currentloop - 1)/({$voltageplot}.voltageloop + currentloop + 2)
+  let gaindb = db(loop)
+  let phase = 180*cph(loop)/pi
+
+  * the sentinels survive a failed measure, so a missing crossing cannot pass as an old value
+  let crossphase = 1000
+  let peakgain = 1000
+  meas ac crossphase find phase when gaindb=0 fall=1 > /dev/null
+  meas ac peakgain max gaindb > /dev/null
+  if crossphase > 999
+    * a loop that never reaches unity gain (the shunt still off at this current) has no margin
+    * to lose; any other missing crossing is a broken measurement
+    if peakgain < 0
+      echo "clamp: loop gain stays below unity at $&target A, nothing to measure"
+    else
+      echo "clamp: no unity-gain crossing at $&target A"
+      let missing = 1
+    end
+  else
+    let measured = measured + 1
+    let margin = 180 + crossphase
+    echo "clamp: margin $&margin deg at $&target A"
+    if margin < worst
+      let worst = margin
+    end
+  end
+  let k = k + 1
+end
+
+if missing > 0 or measured < 1
+  echo "clamp: margin not measured"
+  echo "phase_margin_deg = -1"
+else
+  echo "phase_margin_deg = $&worst"
+end
+.endc
+
+.end

@@ -1,0 +1,34 @@
+brisk-coil word read from a bench rail, no carrier
+.include circuits/tag.spice
+
+.param word=0 speed_khz=1000
+.param a1_level={vdd*floor(word/2)}
+.param a2_level={vdd*(word-2*floor(word/2))}
+.param slow_level={speed_khz < 750 ? vdd : 0}
+.param slot={1m/speed_khz}
+.param tstop={3u + 11*slot}
+
+* bench rail, ramped so that the reset runs as in use
+vsupply supply 0 pwl(0 0 0.5u {vdd})
+rsupply supply rail 10
+
+* With no field the coil only shorts the tank at DC. Its winding resistance stands in for it, so
+* that the tank does not ring at 1 GHz and hold the time step down.
+rcoil coil_p coil_n 0.593
+xtag coil_p coil_n rail 0 a1 a2 slow tag
+
+va1 a1_source 0 {a1_level}
+ra1 a1_source a1 1k
+va2 a2_source 0 {a2_level}
+ra2 a2_source a2 1k
+vslow slow_source 0 {slow_level}
+rslow slow_source slow 1k
+
+.tran 2n {tstop}
+
+.control
+save xtag.xbody.xcore.xswitch.gate
+run
+wrdata gate.txt v(xtag.xbody.xcore.xswitch.gate)
+.endc
+.end
