@@ -77,13 +77,15 @@ Second review
    * - With the switch on at slow_cold, the cross-coupled rectifier conducts backwards at each
        tank peak and drains the store into the tank.
      - Serious
-     - See the rectifier section of the datasheet.
+     - A PMOS between the rectifier and the store, turned off by mod. At slow_cold the late droop
+       fell from 40 mV/us to 9.4 mV/us, which is the load alone.
      - ``rail`` min_v; ``tag`` rail_settled_min
    * - At fast_hot the rate was checked at 1.6 V while the tag runs near 1.0 V, and the bit reader
        adapted to any rate.
      - Serious
-     - Ring swing set by the bias, not the rail; the bit reader counts a rate more than 40% off
-       nominal as an error.
+     - The bit reader counts a rate more than 40% off nominal as an error, so the carrier run fails
+       on it. A rate row at the carrier run's own rail is still open (``rate_at_carrier_rail`` in
+       ``signoff/pending``).
      - ``tag`` and ``words`` bit_errors; bit reader tests ``half-rate`` and ``gate-word3-fast-nominal``
    * - C-only extraction hides the metal resistance in the tank current path, which lowers Q.
      - Serious
@@ -92,4 +94,5 @@ Second review
    * - The first frame after reset ignored the address and rate pins.
      - Serious
      - Reset leaves the counter in slot 6, so the first edge enters slot 7 and registers the pins.
-     - ``words`` reads the first frame at each word and rate
+       The words testbench reads the first frame and counts a wrong rate as an error.
+     - ``words`` at each word and rate

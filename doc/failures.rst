@@ -54,11 +54,28 @@ Tap lag on a fast rail edge
     latched the rail at 0.82 V at ss. Fixed with a PMOS balance device that matches the input's gate
     load.
 
+Peak at +10 dBm after the last switch-off edge (open)
+    The rail testbench at +10 dBm peaks at 1.73 V at tt with the first clamp, not at the dead-rail start
+    but at 9.06 us, just after the last switch-off edge, while the rail recovers from 1.16 V at about
+    10 mV/ns. The comparator's trip node never falls far: the lvt input at a 0.8 V tap only just
+    out-pulls the limiting PMOS, whose current grows with the rail, so the gate rises only near 1.6 V.
+    A skewed driver (long, weak pull-down and a wide pull-up) brought the peak to 1.661 V at tt in CI
+    (1.545 V at fast_hot). A shunt twice as wide did not lower the peak, because the peak is set by
+    the turn-on delay, and it broke the margin bench at slow_cold, where the loop gain stays above
+    unity to 10 GHz through capacitive paths. A capacitor from the trip node to vss locked the start
+    with the rail held at 0.7 to 0.8 V. A second, fast overvoltage path did not engage before 1.49 V
+    and raised the idle current to 0.29 uA. A 2 fF Miller capacitor gives 1.584 V on a surrogate but
+    only 35 degrees of margin. A regular-threshold input tracks the corners well (onset 1.279, 1.222
+    and 1.213 V) but needs about 100 fF of Miller capacitance for 53 degrees, which slows the turn-off
+    to 105 ns. That input is the next attempt.
+
 Slow turn-off (open)
     After the rectifier stops, the shunt takes 39 ns at tt and 132 ns at slow_cold to turn off, against
     20 ns. The comparator output is pulled up only by the 0.3 uA reference through the Miller
     capacitor. With the switch held on for 8 us this drains about 70 mV at tt and 158 mV at slow_cold
-    from the store. This stands in ``signoff/pending`` under the rows it moves.
+    from the store. The skewed driver brought the turn-off to 33, 107 and 28 ns (tt, slow_cold,
+    fast_hot) on a surrogate testbench. At slow_cold the onset (1.054 V) sits at the rectifier-limited
+    rail, so the clamp regulates there and drains the store at every switch-on edge.
 
 Power-on reset
 --------------
@@ -75,3 +92,18 @@ Simulation time of the logic
     The first netlist had 671 transistors, and the logic costs about 6.6 us of CPU per transistor per
     25 ps step, so a carrier run took about 40 minutes. The shift register now shifts on every slot but
     the load and has no reset, which brought the netlist to 562 transistors.
+
+Carrier run
+-----------
+
+Operating point at slow_cold
+    The carrier run at slow_cold stops before its first step. The operating point fails with the
+    kit's p-well to deep n-well diode of the rectifier's upper stage ("timestep too small" on that
+    diode), after gmin and source stepping both fail. The run gives no figures, so word_carrier and
+    both rail rows stand in ``signoff/pending`` for that corner. Not fixed yet. A start from zero
+    with ``uic``, which is also the dead rail that the run stands for, is the first thing to try.
+
+Stop condition written with ``>``
+    In ngspice's control language ``>`` redirects output, so ``let done = time > ceiling`` wrote a file
+    named after the expression and left ``done`` unset. The first carrier run then stopped after the
+    first word-line strobe. The condition now uses ``gt``.

@@ -24,7 +24,34 @@ Tcl.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run` of `signoff/tag.toml` in a clean clone (CI run of
+2026-12-22, schematic netlists with estimated wire loads; nothing is extracted yet). Where a row is
+not met, it stands in `signoff/pending` with its reason.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| Carrier run: word 110101 at the coil (bit errors) | 0 | 0 | no figure | 0 | open (slow_cold) |
+| Carrier run: lowest rail from 2 us | at least 0.9 V | 1.200 V | no figure | 1.177 V | open (slow_cold) |
+| Carrier run: highest rail from 2 us | at most 1.6 V | 1.379 V | no figure | 1.291 V | open (slow_cold) |
+| Carrier run: bit rate | | 913 kHz | | 1068 kHz | |
+| Carrier run: reset release after the rail reaches 90% | | 0.23 us | | 0.07 us | |
+| Rail peak at +10 dBm | at most 1.6 V | 1.661 V | no figure | 1.545 V | open |
+| Rail at 0 dBm from 2 us (stretch) | at least 0.9 V | 1.091 V | | | met |
+| Words from the bench rail, 4 words at 2 rates | 0 errors | word 0 exact, words 1 to 3 wrong | | | open |
+| Fast rate | 600 to 1400 kHz | 911 kHz | 861 kHz | 1107 kHz | met |
+| Slow rate | 300 to 700 kHz | 457 kHz | 437 kHz | 563 kHz | met |
+| Rate ratio, 30 mismatch samples | 1.9 to 2.1 | 1.925 to 2.108 (5 samples give no figure) | | | open |
+| Load power at 1.2 V, 1 MHz | at most 6 uW (stretch 3 uW) | 2.04 uW | | | met |
+| Modulation depth at +3 dBm | at least 20% | 72.2% | 75.9% | 61.6% | met |
+| Reset release after 90% of the rail | at most 1 us | 0.33 us | 0.53 us | 0.20 us | met |
+| Bias start-up, 0.5 us and 50 us ramps | at most 1 us | 0.64 us, 0 | no figure | 0.50 us, 0 | open (slow_cold) |
+| Clamp phase margin | at least 45 deg | 62.4 deg | 88.7 deg | 63.8 deg | met |
+| Model against transistors | at most 50 mV | | | | not built yet |
+| Logic testbench, reset test, flow | | | | | not built yet |
+
+"No figure" means that the testbench's operating point failed at that corner, which counts as a
+failure. The carrier run took 35 minutes of wall time within the CI run, which took 2102 s in all on
+8 cores.
 
 ## Ports
 
