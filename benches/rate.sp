@@ -3,7 +3,7 @@
 .include circuits/osc.spice
 
 * supply and rate select
-vsupply supply 0 pwl(0 0 0.5u {vdd})
+vsupply supply 0 {vdd}
 rsupply supply rail 10
 vselect select 0 pwl(0 0 7.5u 0 7.502u {vdd})
 xselect select 0 0 rail rail rate_slow sky130_fd_sc_hd__buf_1
@@ -33,7 +33,7 @@ cwire_clk clk 0 30f
 .control
 set num_threads=1
 save v(clk)
-tran 4n 21u
+tran 1n 21u
 
 * rising clock edges, averaged over the windows after the bias and after the setting have settled
 let half = supply_level / 2
@@ -72,7 +72,7 @@ while i <= last
   let i = i + 1
 end
 
-if fast_edges >= 3 and slow_edges >= 3
+if fast_edges >= 4 and slow_edges >= 3
   let fast_khz = (fast_edges - 1) / (fast_last - fast_first) / 1e3
   let slow_khz = (slow_edges - 1) / (slow_last - slow_first) / 1e3
   let ratio = fast_khz / slow_khz

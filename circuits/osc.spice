@@ -26,8 +26,8 @@ xr6 res5 vss vss sky130_fd_pr__res_high_po w=0.35 l=80
 
 * start-up leg
 xcs rail kick sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xs2a kick cascode stack vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58                          $ releases the kick once the cascode bias is up, which needs the whole loop running; stacked to leak less
-xs2b stack cascode vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xs2a kick bias_n stack vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58                           $ releases the kick as soon as xm1 conducts; stacked to leak less
+xs2b stack bias_n vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xs3 bias_p kick vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78                          $ a gentle kick, so that nothing downstream overshoots
 xs4 mirror_p kick vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                     $ also starts the stage mirror line on its way down
 
@@ -37,10 +37,8 @@ xf1b ratio_gate bias_p mid_f rail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 
 xnr ratio_gate ratio_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42               $ 1.5 uA/sq, about 0.7 V
 
 * starving mirror units
-xua1 mirror_p ratio_gate unit_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ regular threshold, which matches better than the low threshold; two in series make one unit
-xua2 unit_a ratio_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xub1 mirror_p ratio_gate unit_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xub2 unit_b ratio_gate unit_off vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xua mirror_p ratio_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ regular-threshold device, whose threshold matches better than the low-threshold one
+xub mirror_p ratio_gate unit_off vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsw unit_off fast vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                         $ wide, so its drop is negligible
 xfastp fast rate_slow rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfastn fast rate_slow vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -56,7 +54,7 @@ xgo1 top1 phase3 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as
 xhold1 source1 phase1 top1 rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ and until this stage trips
 xc1 ramp1 mirror_p source1 rail sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                      $ switched at its source, so no stored charge reaches the ramp
 xreset1 ramp1 phase3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap1 vss ramp1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.75 l=2.75 ad=0.7975 as=0.7975 pd=6.08 ps=6.08                    $ gate capacitance, which shrinks with slow devices and grows with fast ones
+xcap1 vss ramp1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.65 l=2.65 ad=0.7685 as=0.7685 pd=5.88 ps=5.88                    $ gate capacitance, which shrinks with slow devices and grows with fast ones
 xdet1 trip1 ramp1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                     $ trips at about 400 nA/sq
 xy1 pull1 bias_p rail rail sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38                     $ about 100 nA
 xen1 trip1 phase1 pull1 rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -77,7 +75,7 @@ xgo2 top2 phase1 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as
 xhold2 source2 phase2 top2 rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc2 ramp2 mirror_p source2 rail sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xreset2 ramp2 phase1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap2 vss ramp2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.75 l=2.75 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
+xcap2 vss ramp2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.65 l=2.65 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
 xdet2 trip2 ramp2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xy2 pull2 bias_p rail rail sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xen2 trip2 phase2 pull2 rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -98,7 +96,7 @@ xgo3 top3 phase2 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as
 xhold3 source3 phase3 top3 rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc3 ramp3 mirror_p source3 rail sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xreset3 ramp3 phase2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap3 vss ramp3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.75 l=2.75 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
+xcap3 vss ramp3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.65 l=2.65 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
 xdet3 trip3 ramp3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xy3 pull3 bias_p rail rail sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xen3 trip3 phase3 pull3 rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
