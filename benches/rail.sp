@@ -29,7 +29,7 @@ vpattern pattern 0 pwl(0 0 2u 0 2.002u 1 5u 1 5.002u 0 6u 0 6.002u 1 7u 1 7.002u
 bmod mod_source 0 v = v(rail)*v(pattern)
 rmod mod_source mod 1k
 
-.tran 25p 9.5u 0 25p
+.tran 25p 9.5u 0 25p uic
 
 .control
 save rail

@@ -32,10 +32,9 @@ xp2n stage_n stage_p out out sky130_fd_pr__pfet_01v8_lvt w=180 l=0.35 nf=18 ad=2
 * the leakage near 0.1 uA at fast_hot, and the width keeps the drop during a slow_cold start small.
 xisolate out mod rail rail sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
-* p-well to deep n-well junction
-* The deep n-well to substrate diode is left out. Its model stalls the transient whenever a
-* testbench starts with out below ground.
-xwell mid out sky130_fd_pr__model__parasitic__diode_pw2dn area=600 perim=100
+* The p-well to deep n-well junction (about 0.27 pF between mid and out, both held by far larger
+* capacitors) is left out, and so is the deep n-well to substrate diode. The kit's well diode model
+* fails its operating point at 0 V in ngspice and stalls the transient once forward biased.
 
 * mid-point reservoir, MIM over the storage
 xmid1 mid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
