@@ -21,6 +21,7 @@ vstep step 0 pwl(0 0 {ton} 0 {ton+2n} 1)
 bmod mod_source 0 v = v(rail)*v(step)
 rmod mod_source mod 1k
 
+.options klu
 .csparam ton={ton}
 .csparam tstop={tstop}
 .csparam window={window}
@@ -28,7 +29,7 @@ rmod mod_source mod 1k
 .control
 set num_threads=1
 save coil_p coil_n rail
-tran 25p $&tstop 0 25p
+tran 25p $&tstop 0 25p uic
 let tank = v(coil_p)-v(coil_n)
 
 * amplitude in a window before the switch edge and at the end of the run

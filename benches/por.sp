@@ -16,12 +16,16 @@ xflop2 clock 0 rst_n 0 0 rail rail q2 sky130_fd_sc_hd__dfrtp_1
 * estimated wire load on rst_n
 cwire_rst_n rst_n 0 5f
 
+* With the default trtol and a 2 ns maximum step, a flip-flop of the sequencer settled on the wrong
+* side of a clock edge, so the cells get the tighter truncation-error control.
+.options trtol=1
+
 .csparam vdd={vdd}
 
 .control
 set num_threads=1
 save v(rail) v(rst_n) i(vsense)
-tran 2n 10u
+tran 2n 10u uic
 
 * rail at 90 % and release of rst_n
 let rail90 = 0.9*vdd

@@ -13,13 +13,21 @@ xclamp rail 0 clamp
 xpor rail 0 rst_n por
 xosc rail 0 rate_slow clk osc
 
-* logic loads: reset synchroniser, clocked registers and the rest of the logic's supply current
+* logic loads
+* The reset synchroniser is the real pair of flip-flops. The other 13 clock pins (1.79 fF each in the
+* kit's Liberty) are 10 inverter inputs, which cost far less CPU time than 13 more flip-flops.
 xreset1 clk rail rst_n 0 0 rail rail reset_q1 sky130_fd_sc_hd__dfrtp_1
 xreset2 clk reset_q1 rst_n 0 0 rail rail reset_q2 sky130_fd_sc_hd__dfrtp_1
-xclocked1 clk reset_q2 rst_n 0 0 rail rail clocked_q1 sky130_fd_sc_hd__dfrtp_1
-xclocked2 clk clocked_q1 rst_n 0 0 rail rail clocked_q2 sky130_fd_sc_hd__dfrtp_1
-xclocked3 clk clocked_q2 rst_n 0 0 rail rail clocked_q3 sky130_fd_sc_hd__dfrtp_1
-xclocked4 clk clocked_q3 rst_n 0 0 rail rail clocked_q4 sky130_fd_sc_hd__dfrtp_1
+xclock1 clk 0 0 rail rail clock_out1 sky130_fd_sc_hd__inv_1
+xclock2 clk 0 0 rail rail clock_out2 sky130_fd_sc_hd__inv_1
+xclock3 clk 0 0 rail rail clock_out3 sky130_fd_sc_hd__inv_1
+xclock4 clk 0 0 rail rail clock_out4 sky130_fd_sc_hd__inv_1
+xclock5 clk 0 0 rail rail clock_out5 sky130_fd_sc_hd__inv_1
+xclock6 clk 0 0 rail rail clock_out6 sky130_fd_sc_hd__inv_1
+xclock7 clk 0 0 rail rail clock_out7 sky130_fd_sc_hd__inv_1
+xclock8 clk 0 0 rail rail clock_out8 sky130_fd_sc_hd__inv_1
+xclock9 clk 0 0 rail rail clock_out9 sky130_fd_sc_hd__inv_1
+xclock10 clk 0 0 rail rail clock_out10 sky130_fd_sc_hd__inv_1
 bload rail 0 i = 1u*tanh(v(rail)/0.05)
 vrate rate_slow 0 0
 
@@ -29,7 +37,9 @@ vpattern pattern 0 pwl(0 0 2u 0 2.002u 1 5u 1 5.002u 0 6u 0 6.002u 1 7u 1 7.002u
 bmod mod_source 0 v = v(rail)*v(pattern)
 rmod mod_source mod 1k
 
-.tran 25p 9.5u 0 25p uic
+* KLU saves about a fifth of the CPU time here and moves the rail by under 1 mV.
+.options klu
+.tran 50p 9.5u 0 50p uic
 
 .control
 save rail

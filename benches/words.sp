@@ -24,7 +24,10 @@ ra2 a2_source a2 1k
 vslow slow_source 0 {slow_level}
 rslow slow_source slow 1k
 
-.tran 2n {tstop}
+* With the default trtol and a 2 ns maximum step, a flip-flop of the sequencer settled on the wrong
+* side of a clock edge, so the cells get the tighter truncation-error control.
+.options trtol=1
+.tran 2n {tstop} uic
 
 .control
 save xtag.xbody.xcore.xswitch.gate

@@ -36,7 +36,9 @@ First review
      - ``rail`` rail_peak_10dbm from a dead rail
    * - After each switch-on edge the shunt stayed on and drained the store.
      - Serious
-     - The gain stage turns the shunt off within 20 ns; clamp counted in the droop budget.
+     - A gain stage that drives the shunt gate both ways, and the clamp counted in the droop
+       budget. The aim was a turn-off within 20 ns. Measured, it takes 39 ns at tt and 132 ns at
+       slow_cold (design failures document, Clamp), so this case is still open.
      - ``rail`` min_v; ``tag`` rail_settled_min at fast_hot
    * - The bias line took 3 us to charge from 100 nA.
      - Serious
@@ -96,3 +98,96 @@ Second review
      - Reset leaves the counter in slot 6, so the first edge enters slot 7 and registers the pins.
        The words testbench reads the first frame and counts a wrong rate as an error.
      - ``words`` at each word and rate
+
+Review of the first landing
+---------------------------
+
+The first landing was read again in full, with the words bench rerun with more nodes saved and
+under other integration settings, the POR and the isolation device run alone, and a short window of
+the carrier run timed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 33 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Word 1 at 1 MHz, tt, read with 6 errors: at a clock edge the rate flip-flop took a 1 with
+       both multiplexer inputs at 0, because the default truncation-error control with a 2 ns
+       maximum step let the cell's latch settle on the wrong side.
+     - Serious
+     - Benches with standard cells and a nanosecond step (words, power, por) run with
+       ``trtol=1``. Word 1 at 1 MHz with a 0.5 ns maximum step reads the same bits at 911.0 kHz
+       against 911.5 kHz, with every edge within 1.5 ns once the start is aligned. The carrier
+       run keeps its 100 ps step, which the time-step study covers.
+     - ``words`` at all four words and both rates (words_typical)
+   * - The ring stalls in a symmetric state under ``method=gear``.
+     - Serious
+     - OSC_ROW
+     - ``startup`` at every corner under both methods
+   * - The carrier run, the rail bench and the startup bench failed their operating point at
+       slow_cold, and so did 5 of 30 rate samples.
+     - Serious
+     - Benches that start from a dead rail skip the operating point (``uic``, sources ramped
+       from 0). The kit's well diode of the rectifier aborts even then, so it is left out (see
+       the design failures document, Rectifier).
+     - Every row at slow_cold; ``rate`` with 30 samples
+   * - On a 5 us or 50 us ramp, or a dip to 0.3 V, the POR gives no reset.
+     - Serious
+     - Not fixed in this landing. The POR still releases on its RC delay alone.
+     - Open, listed in ``signoff/pending`` (``por_slow_ramp``)
+   * - The clamp sits behind the store isolation device, so the rectifier output reaches about
+       2.0 V at +10 dBm, above the 1.8 V rating.
+     - Serious
+     - Not fixed in this landing. Moving the clamp changes the architecture and needs its own
+       review first.
+     - Open, listed in ``signoff/pending`` (``rectifier_overvoltage``)
+   * - The clamp turns on too late after the last switch-off edge, so the rail peaks at 1.661 V
+       at +10 dBm, tt.
+     - Serious
+     - CLAMP_ROW
+     - ``rail`` rail_peak_10dbm at every corner
+   * - The clamp sense's deep n-well has no net and no junction.
+     - Serious
+     - CLAMP_WELL_ROW
+     - ``rail`` at slow_cold, ``clamp`` at every corner
+   * - The rate ratio spreads from 1.925 to 2.108 over 25 samples.
+     - Serious
+     - RATIO_ROW
+     - ``rate`` rate_ratio, 30 samples
+   * - A carrier run costs about 35 CPU minutes, almost all of it in the standard cells.
+     - Serious
+     - CPU_ROW
+     - CPU times in the simulation-time document
+   * - A1 and A2 were decoded into four word-line flip-flops straight from the pins, so a pin edge
+       in the setup window could strobe two word lines or none.
+     - Moderate
+     - A1, A2 and slow are registered on the edge into slot 7, and the word line is decoded from
+       the registered pair during slot 7.
+     - ``words`` at all four words; the logic testbench with pins moving at every slot is not
+       built yet
+   * - The power bench averaged a fixed 8 us, while a frame at 911 kHz lasts 8.78 us.
+     - Minor
+     - The bench averages over one measured frame, from a start bit to the next.
+     - ``power`` (load_power)
+   * - The clamp bench's rectifier stand-in is an ideal 150 pF.
+     - Minor
+     - CLAMP_BENCH_ROW
+     - ``clamp``
+   * - The rectifier leaves out the deep n-well to substrate diode.
+     - Minor
+     - Still left out: the kit's well diode models fail in ngspice (design failures document,
+       Rectifier).
+     - Open, listed in ``signoff/pending`` (``well_junctions``)
+   * - The Verilog-to-SPICE converter is written by hand, where the flow's ``write_cdl`` does
+       the job.
+     - Minor
+     - Kept until the sequencer's flow lands.
+     - Open, listed in ``signoff/pending`` under ``logic``
+   * - The first review's table said that the shunt turns off within 20 ns, while the failure
+       record gives 39 ns at tt and 132 ns at slow_cold.
+     - Minor
+     - That row of the first review now gives the measured times.
+     - This document

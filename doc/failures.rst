@@ -28,6 +28,14 @@ Deep n-well diode stalled the transient
     rectifier output below ground, which an ideal current sink on the rail causes. The diode was left
     out, and bench loads fade out near 0 V.
 
+Well diode model fails in ngspice
+    Started from a dead rail with ``uic`` at slow_cold, the rail testbench stopped at its first time
+    point on the p-well to deep n-well diode of the upper stage. A deck with the kit's diode alone and
+    a 1 kohm resistor shows why. Its operating point fails at 0 V, and its transient aborts at about
+    0.3 V of forward bias, which the p-well (mid) sees during a dead-rail start because mid charges
+    before out. The junction (about 0.27 pF between mid and out, which carry 7 pF and 150 pF) is
+    left out of the netlist.
+
 Modulation switch too narrow
     At 24 um the slow_cold depth was 21.5%. At 48 um it is 75%.
 
@@ -88,6 +96,14 @@ rst_n lifted during the ramp at slow_cold
 Sequencer
 ---------
 
+Words misread at a clock edge
+    Words 1 to 3 read wrong from the bench rail at tt, while word 0 read exactly. A rerun of word 1
+    with more nodes saved showed the rate flip-flop taking a 1 at the edge from slot 5 to slot 6 with
+    both inputs of its multiplexer at 0, so the clock slowed to 560 kHz. The logic was right. ngspice's default truncation-error control
+    with a 2 ns maximum step let the cell's latch settle on the wrong side of the edge. The benches
+    with standard cells and a nanosecond step (words, power and por) now run with ``trtol=1``, and
+    all eight word reads are exact.
+
 Simulation time of the logic
     The first netlist had 671 transistors, and the logic costs about 6.6 us of CPU per transistor per
     25 ps step, so a carrier run took about 40 minutes. The shift register now shifts on every slot but
@@ -97,11 +113,10 @@ Carrier run
 -----------
 
 Operating point at slow_cold
-    The carrier run at slow_cold stops before its first step. The operating point fails with the
-    kit's p-well to deep n-well diode of the rectifier's upper stage ("timestep too small" on that
-    diode), after gmin and source stepping both fail. The run gives no figures, so word_carrier and
-    both rail rows stand in ``signoff/pending`` for that corner. Not fixed yet. A start from zero
-    with ``uic``, which is also the dead rail that the run stands for, is the first thing to try.
+    The carrier run at slow_cold stopped before its first step, because the operating point failed
+    on the kit's p-well to deep n-well diode of the rectifier's upper stage. A dead rail is a known
+    state, so the benches that start from one now skip the operating point (``uic``, all nodes at
+    0 V, sources ramped from 0). The diode itself could not be kept (see Rectifier).
 
 Stop condition written with ``>``
     In ngspice's control language ``>`` redirects output, so ``let done = time > ceiling`` wrote a file

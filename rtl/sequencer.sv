@@ -2,9 +2,10 @@
 // An 8-slot frame runs at the bit rate: slot 0 sends the start bit, slots 1 to 6 shift out D5 to D0,
 // and slot 7 sends the stop bit while the ROM word line of the registered address is strobed.
 // The word is loaded into the shift register on the edge from slot 7 to slot 0. The address and rate
-// pins are registered once a frame, on the edge into slot 7, so a pin that moves mid-frame never mixes
-// two words or two rates. Reset is released in step with clk and leaves the counter in slot 6, so the
-// first edge enters slot 7 and reads the pins before the first word goes out.
+// pins are registered once a frame, on the edge into slot 7, and the word line is decoded from the
+// registered pair, so a pin that moves mid-frame never mixes two words or two rates. Reset is released
+// in step with clk and leaves the counter in slot 6, so the first edge enters slot 7 and reads the pins
+// before the first word goes out.
 module sequencer (
     input  logic       clk,
     input  logic       rst_n,
@@ -21,6 +22,7 @@ module sequencer (
     logic       running;
     logic [2:0] slot;
     logic [5:0] word;
+    logic [1:0] address;
 
     // reset release synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
@@ -29,12 +31,12 @@ module sequencer (
     end
     assign running = reset_sync[1];
 
-    // slot counter, modulation bit, word lines and rate
+    // slot counter, modulation bit, address and rate
     always_ff @(posedge clk or negedge running) begin
         if (!running) begin
             slot      <= 3'd6;
             mod       <= 1'b0;
-            wl        <= 4'b0;
+            address   <= 2'b00;
             rate_slow <= 1'b0;
         end else begin
             slot <= slot + 3'd1;
@@ -43,10 +45,16 @@ module sequencer (
                 3'd7:    mod <= 1'b1;
                 default: mod <= word[5];
             endcase
-            wl <= (slot == 3'd6) ? 4'b0001 << {a1, a2} : 4'b0;
-            if (slot == 3'd6) rate_slow <= slow;
+            if (slot == 3'd6) begin
+                address   <= {a1, a2};
+                rate_slow <= slow;
+            end
         end
     end
+
+    // The address register and the slot counter change on the same edge, so the strobe can show the
+    // old address for a few tens of picoseconds. That is a whole slot before the word is loaded.
+    assign wl = (slot == 3'd7) ? 4'b0001 << address : 4'b0000;
 
     // The shift register needs no reset: mod takes its bits only after the load that ends slot 7.
     always_ff @(posedge clk) begin
