@@ -2,21 +2,18 @@
 
 .subckt osc rail vss rate_slow clk
 
-* beta multiplier, about 90 nA a branch
-xm1 drain1 bias_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58                        $ weak inversion keeps Vgs low at 0.9 V, slow and cold
-xm1k bias_n cascode drain1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58                    $ low-voltage cascode: xm1 and xm2 see the same drain voltage at any rail
-xm2a drain2 bias_n degen vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58                     $ K = 4 made of four copies of xm1
-xm2b drain2 bias_n degen vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xm2c drain2 bias_n degen vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xm2d drain2 bias_n degen vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xm2k bias_p cascode drain2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* beta multiplier, about 100 nA a branch
+* It has no NMOS cascodes. With their own bias branch, a slow ramp at slow_cold left the multiplier
+* in a second, nearly dead state that the start-up kick no longer reached.
+xm1 bias_n bias_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58                        $ weak inversion keeps Vgs low at 0.9 V, slow and cold
+xm2a bias_p bias_n degen vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58                     $ K = 4 made of four copies of xm1
+xm2b bias_p bias_n degen vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm2c bias_p bias_n degen vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm2d bias_p bias_n degen vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm3a mid3 bias_p rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                           $ self-cascode: the drain-side device takes the drain voltage, so both sides match at any rail
 xm3b bias_p bias_p mid3 rail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4a mid4 bias_p rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                           $ same as xm3
 xm4b bias_n bias_p mid4 rail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xka mid_k bias_p rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ about 20 nA for the cascode bias
-xkb cascode bias_p mid_k rail sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xkd cascode cascode vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ 70 times the density of xm1k, so the cascodes keep about 0.15 V
 xr1 degen res1 vss sky130_fd_pr__res_high_po w=0.35 l=80
 xr2 res1 res2 vss sky130_fd_pr__res_high_po w=0.35 l=80
 xr3 res2 res3 vss sky130_fd_pr__res_high_po w=0.35 l=80
@@ -29,32 +26,51 @@ xcs rail kick sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xs2a kick bias_n stack vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58                           $ releases the kick as soon as xm1 conducts; stacked to leak less
 xs2b stack bias_n vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xs3 bias_p kick vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78                          $ a gentle kick, so that nothing downstream overshoots
-xs4 mirror_p kick vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                     $ also starts the stage mirror line on its way down
+xs4 mirror_p kick vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26                     $ also starts the stage mirror line, with its four-device diode, on its way down
+
+* ratio line boost
+* The 60 um2 of gate on the ratio line would settle about 1 us behind the bias, so a second kick
+* drives about 1 uA into it until the line itself discharges the kick. After a fast ramp the kick
+* holds its charge, so the boost stops on the line's level and not on a time.
+xcr rail kick_ratio sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                                   $ as xcs
+xrelease kick_ratio ratio_gate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78              $ same type as the units, so it releases near the line's final level at every corner
+xboost_p boost_gate kick_ratio rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xboost_n boost_gate kick_ratio vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xboost ratio_gate boost_gate rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ about 1 uA at 1.2 V, so the line overshoots little before the release
+xclear_a unit_a kick_ratio vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78                 $ holds the units' middle nodes at 0 V while the line rises, since the gate step lifts them and delays the units; regular threshold for low leakage
+xclear_b unit_b kick_ratio vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * ratio reference, strong inversion for matching
-xf1a mid_f bias_p rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ 90 nA, self-cascode as xm3
+xf1a mid_f bias_p rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ copy of xm3, about 100 nA
 xf1b ratio_gate bias_p mid_f rail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnr ratio_gate ratio_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42               $ 1.5 uA/sq, about 0.7 V
+xnr ratio_gate ratio_gate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=17.5 ad=0.174 as=0.174 pd=1.78 ps=1.78              $ 2.7 uA/sq, the units' density
 
-* starving mirror units
-xua mirror_p ratio_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ regular-threshold device, whose threshold matches better than the low-threshold one
-xub mirror_p ratio_gate unit_off vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsw unit_off fast vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                         $ wide, so its drop is negligible
+* starving mirror units, two devices in series each
+* Each unit is two separate 0.6/20 devices, 24 um2 in all, for a threshold spread near 0.95 mV. At
+* 0.42 um and 20 um the kit's bin gives a negative pclm at ss, so no device here is narrower than 0.6 um.
+xua1 mirror_p ratio_gate unit_a vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78             $ regular threshold, whose spread per area is the kit's smallest
+xua2 unit_a ratio_gate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xub1 unit_top ratio_gate unit_b vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xub2 unit_b ratio_gate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xsw mirror_p fast unit_top vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                      $ wide, so its drop is negligible; on the drain side, so an idle unit stops at once and trails no subthreshold current
 xfastp fast rate_slow rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfastn fast rate_slow vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stage current mirror
 xdummy1 dummy vss rail_switched rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ copies of the stage switches, so the mirror sees the same source drop in both settings
 xdummy2 rail_switched vss rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim dummy trim vss sky130_fd_pr__res_high_po w=0.35 l=65
-xpr mirror_p mirror_p trim rail sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                      $ moderate inversion
+xtrim dummy trim vss sky130_fd_pr__res_high_po w=0.35 l=40                                                             $ sets the mean ratio to 2.00 at tt
+xpra mirror_mid mirror_p trim rail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ four stage sources, two by two, since its offset is common to all stages and was the largest share of the ratio spread
+xprb mirror_mid mirror_p trim rail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprc mirror_p mirror_p mirror_mid rail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprd mirror_p mirror_p mirror_mid rail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * stage 1
 xgo1 top1 phase3 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ charge while the previous phase is low
 xhold1 source1 phase1 top1 rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ and until this stage trips
-xc1 ramp1 mirror_p source1 rail sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                      $ switched at its source, so no stored charge reaches the ramp
+xc1 ramp1 mirror_p source1 rail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58                      $ switched at its source, so no stored charge reaches the ramp
 xreset1 ramp1 phase3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap1 vss ramp1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.65 l=2.65 ad=0.7685 as=0.7685 pd=5.88 ps=5.88                    $ gate capacitance, which shrinks with slow devices and grows with fast ones
+xcap1 vss ramp1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.55 l=2.55 ad=0.7395 as=0.7395 pd=5.68 ps=5.68                    $ about a quarter smaller than the others, so that stage 1 trips first after a start from rest
 xdet1 trip1 ramp1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                     $ trips at about 400 nA/sq
 xy1 pull1 bias_p rail rail sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38                     $ about 100 nA
 xen1 trip1 phase1 pull1 rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -73,9 +89,9 @@ xin1 phase1 phase_b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218
 * stage 2
 xgo2 top2 phase1 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold2 source2 phase2 top2 rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2 ramp2 mirror_p source2 rail sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc2 ramp2 mirror_p source2 rail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xreset2 ramp2 phase1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap2 vss ramp2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.65 l=2.65 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
+xcap2 vss ramp2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58                    $ gate capacitance, which shrinks with slow devices and grows with fast ones
 xdet2 trip2 ramp2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xy2 pull2 bias_p rail rail sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xen2 trip2 phase2 pull2 rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -94,9 +110,9 @@ xin2 phase2 phase_b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218
 * stage 3
 xgo3 top3 phase2 rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold3 source3 phase3 top3 rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3 ramp3 mirror_p source3 rail sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc3 ramp3 mirror_p source3 rail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xreset3 ramp3 phase2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap3 vss ramp3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.65 l=2.65 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
+xcap3 vss ramp3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdet3 trip3 ramp3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xy3 pull3 bias_p rail rail sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xen3 trip3 phase3 pull3 rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
