@@ -29,9 +29,8 @@ xclock10 clk 0 0 rail rail clock_out10 sky130_fd_sc_hd__inv_1
 * estimated wire load of the clock net
 cwire_clk clk 0 30f
 
-* With the default trtol and a 2 ns maximum step, a flip-flop of the sequencer settled on the wrong
-* side of a clock edge, so the cells get the tighter truncation-error control.
-.options trtol=1
+* The flip-flops are only clock load here, so the default truncation-error control is kept. It
+* halves the CPU time, and the rates stay within 0.12% of a run with a 0.25 ns maximum step.
 .csparam supply_level = {vdd}
 
 .control

@@ -125,7 +125,10 @@ the carrier run timed.
      - ``words`` at all four words and both rates (words_typical)
    * - The ring stalls in a symmetric state under ``method=gear``.
      - Serious
-     - OSC_ROW
+     - Stage 1 has a ramp capacitor about 28% smaller than the others, so from rest it trips
+       first. The startup testbench starts the ring from a dead rail (``uic``) under trap and
+       under gear and reports the worse. Schematic runs give 0.81, 0.41 and 0.59 us at the 0.5 us
+       ramp (tt, slow_cold, fast_hot), within 4 ns between the two methods.
      - ``startup`` at every corner under both methods
    * - The carrier run, the rail bench and the startup bench failed their operating point at
        slow_cold, and so did 5 of 30 rate samples.
@@ -136,8 +139,12 @@ the carrier run timed.
      - Every row at slow_cold; ``rate`` with 30 samples
    * - On a 5 us or 50 us ramp, or a dip to 0.3 V, the POR gives no reset.
      - Serious
-     - Not fixed in this landing. The POR still releases on its RC delay alone.
-     - Open, listed in ``signoff/pending`` (``por_slow_ramp``)
+     - The delay is fed only above a rail of about 0.68 V (a level detector that draws nothing
+       once released), and a peak-hold dip detector empties it and pulls rst_n low when the rail
+       falls. Schematic runs give a release at a 0.70 to 1.60 V rail over the three ramps and
+       corners, and a second release after the dip.
+     - ``por`` at 0.5, 5 and 50 us ramps (por_release, por_release_rail) and ``por_dip``
+       (por_dip_release_rail), at every corner
    * - The clamp sits behind the store isolation device, so the rectifier output reaches about
        2.0 V at +10 dBm, above the 1.8 V rating.
      - Serious
@@ -155,7 +162,9 @@ the carrier run timed.
      - ``rail`` at slow_cold, ``clamp`` at every corner
    * - The rate ratio spreads from 1.925 to 2.108 over 25 samples.
      - Serious
-     - RATIO_ROW
+     - Each unit is two 0.6/20 devices in series, and the stage mirror diode is four stage
+       sources, two by two, whose common offset was the largest share of the spread. The trim
+       resistor centres the ratio at 2.001 at tt.
      - ``rate`` rate_ratio, 30 samples
    * - A carrier run costs about 35 CPU minutes, almost all of it in the standard cells.
      - Serious

@@ -93,6 +93,78 @@ rst_n lifted during the ramp at slow_cold
     pull-down. Pull-ups at 0.35 um length raised the fast_hot leakage to 181 nA, so they are 0.5 um
     long (30 nA).
 
+No reset on a slow or dipping rail
+    The first POR charged its delay from the rail through about 110 kohm, and its Schmitt trigger
+    ran from the rail too. On a 5 us ramp rst_n followed the rail up from about 0.6 V, on a 50 us
+    ramp it was 0.30 V at a 0.30 V rail, and a dip to 0.3 V for 5 us never asserted it. The delay
+    is now fed only once a level detector sees a rail of about 0.68 V, and a dip detector empties
+    it when the rail falls.
+
+Level detector too close to the slow_cold rail
+    A divider into an lvt sense device tripped at 0.88 to 0.90 V of rail at slow_cold, so the
+    release came 1.17 us after the 90% point on a 5 us ramp and 3.95 us after it on a 50 us ramp.
+    Its trip follows one lvt threshold. The detector now compares a regular-threshold device,
+    gated by the rail, with a pmos-mirrored resistor reference whose drop moves the other way over
+    the corners. It trips at 0.67 to 0.69 V at all three.
+
+Idle current at fast_hot
+    The first gated version drew 300 nA at fast_hot once released. Short lvt devices sat across the
+    full rail (a pmos supply switch, the dip pmos, the trigger pull-up held at the rail by its pmos
+    feedback, and the 0.15 um output nmos), and an lvt pmos at 0.5 um leaks about 35 nA/um at ff,
+    70 C and 1.6 V. An nmos footer replaced the supply switch, the pmos feedback went, and the
+    devices on the peak node and the output nmos got longer. It now draws 1.6 nA.
+
+Dip not seen at slow_cold
+    A peak node charged through a pmos diode reached only 0.63 V by 5 us with the rail at 0.9 V, so
+    the dip device saw 0.33 V with the rail at 0.3 V and stayed off. A diode-charged node stays a
+    subthreshold drop short. A switch now ties the peak node to the rail during reset, and the wells
+    of the devices on it sit on the peak node. At a 0.3 V rail the trigger's pull-ups are too weak
+    to act, so the dip signal lifts the trigger output through a source follower and pulls rst_n
+    down directly.
+
+rst_n lifted on a fast ramp
+    With the trigger's pmos feedback gone, rst_n reached 0.34 V at a 0.48 V rail at tt. The coupling
+    of the reset pins to the rail lifts rst_n before anything conducts. Wider trigger pull-ups, a
+    regular-threshold output pmos and 20 fF each from the rail to the trigger output and from rst_n
+    to vss keep it at least 111 mV under 30% of the rail from a 0.5 V rail on.
+
+Oscillator
+----------
+
+Model bin with negative channel-length modulation at ss
+    Every bench with the oscillator stopped at slow_cold ("Pclm negative", or under ``uic`` only
+    "Timestep too small" at the first time point). The 0.42/20 regular-threshold units fall in the
+    kit's bin for widths of 0.42 to 0.55 um and lengths of 8 to 20.2 um, where the narrower
+    effective width at ss takes pclm below zero. The units are now 0.6 um wide, in a bin whose pclm
+    stays positive at ss.
+
+Ring stalls under gear
+    Started from rest under ``method=gear``, all three ramps charged together, tripped at the same
+    moment and sat with their phases at 0.73 V. Each stage is reset by the one before, so a
+    symmetric trip has no winner. Stage 1 has a ramp capacitor about 28% smaller and trips first.
+    The startup testbench runs both methods from a dead rail and reports the worse.
+
+Beta multiplier nearly dead on a slow ramp
+    On a 50 us ramp at slow_cold the clock stopped, with the multiplier's drains at 0 V and bias_p at
+    0.52 V on a 0.9 V rail. The cascode bias branch had its own near-zero state, and the start-up
+    kick had faded by the time the rail was up. The cascodes were removed.
+
+Slow setting crept
+    The slow period moved from 2607 to 2508 ns over about 10 us at slow_cold. With the unit switch
+    on the source side, the idle unit kept drawing a decaying subthreshold current. The switch now
+    sits on the drain side.
+
+Ratio line late
+    The stage bias took up to 3 us to settle, because about 60 um2 of unit gate hung on a 90 nA line
+    and the gate step lifted the units' middle nodes. The line now gets a boost of about 1 uA that
+    the line itself releases, and the middle nodes are held at 0 V while it rises.
+
+Rate ratio spread
+    Units of 0.42/20 spread the ratio from 1.925 to 2.108 over 25 samples. Two 0.6/20 devices in
+    series a unit brought sigma to 1.22%, and offset runs then put about half of the rest on the stage
+    mirror diode, whose offset is common to all three stages and moves the stage current's share of
+    the period. The diode is now four stage sources, two by two, and sigma is 0.96% (1.962 to 2.034).
+
 Sequencer
 ---------
 
