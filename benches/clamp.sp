@@ -1,4 +1,4 @@
-* clamp testbench: loop phase margin, broken at the shunt gate, over the clamp's current range
+* clamp testbench: loop phase margin, broken at the shunt gate, over the clamp's current range, then the onset and idle current of the closed clamp
 .include circuits/clamp.spice
 
 * rectifier stand-in: a Norton source of 1 kohm with the 150 pF store
@@ -11,6 +11,10 @@ xsense rail 0 senseout clamp_sense
 vinject shuntin senseout dc 0 ac 0
 iinject 0 shuntin dc 0 ac 0
 xshunt shuntin rail 0 clamp_shunt
+
+* closed clamp on a swept supply, for the onset and the idle current
+vsupply supply 0 dc 1.2
+xclosed supply 0 clamp
 
 .control
 set num_threads=1
@@ -83,6 +87,21 @@ if missing > 0 or measured < 1
   echo "phase_margin_deg = -1"
 else
   echo "phase_margin_deg = $&worst"
+end
+
+* onset at 1 uA, and the current drawn at 1.2 V with the shunt included (idle below the onset)
+dc vsupply 0.6 1.8 2m
+let drawn = -i(vsupply)
+let onset = -1
+let idle = -1
+meas dc onset when drawn=1u cross=1 > /dev/null
+meas dc idle find drawn at=1.2 > /dev/null
+if onset < 0 or idle < 0
+  echo "clamp: onset or idle current not measured"
+else
+  let current_na = idle*1e9
+  echo "onset_v = $&onset"
+  echo "current_1v2_na = $&current_na"
 end
 .endc
 

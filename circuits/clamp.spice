@@ -2,43 +2,72 @@
 
 .subckt clamp_sense rail vss gate
 * sense stack
-* The upper diode sits in its own p-well (deep n-well) with the body on its source.
-* long and equal, so the tap is half the rail at under 0.1 uA
-xupper rail rail tap tap sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Both diodes sit in the common p-well, so the upper one has its body on vss. It is half as
+* long as the lower one to make up for the body effect, which puts the tap at 0.48 of the rail.
+xupper rail rail tap vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlower tap tap vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * tap balance
-* A pmos gate on the rail side matches the input's gate load, so a fast rail step lands on the
-* tap at the DC half in every region. A MIM capacitor here leads at a low rail, where the diodes
-* carry almost nothing, and can leave the comparator stranded on.
-* same gate area as the input
+* A pmos gate on the rail side offsets the gate load that the tap carries to vss, so a fast rail
+* step lands on the tap at its DC share. A MIM capacitor here leads at a low rail, where the
+* diodes carry almost nothing, and can leave the comparator stranded on.
 xbalance rail tap rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=9 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * comparator
 * The input and the cascode form an inverter on the tap. The long pmos with its gate on vss caps
-* its current and is the reference, so its length and the input's set the onset (1.28 V).
-* length trimmed with the limit for the onset
-xinput trip tap vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* about 0.3 uA at onset, which bounds the idle current at 1.2 V
+* its current and is the reference. The input is a regular-threshold device, still in weak
+* inversion at the onset, which keeps the onset near 1.27 V at tt and 1.29 V at slow_cold.
+* length trimmed for the onset
+xinput trip tap vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=2.7 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* about 0.3 uA at onset
 xlimit limit vss rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=14 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * short, so it hides the limit's triode drop from the trip node
 xcascode trip tap limit rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * gate driver
-* The driver is skewed so that it switches with the trip node only a little below its idle level,
-* because the comparator has well under 1 uA to pull that node down on a fast rail edge.
-* long and weak, so the trip point sits near the pmos threshold
-xdown gate trip vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* wide for a fast turn-on, l=0.5 keeps its leakage inside the idle budget
-xup gate trip rail rail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The trip node moves slowly on sub-uA currents, so the driver switches on the rail moving away
+* from it. The wide pull-up opens once the rail is a threshold above the trip node.
+* The pull-down is long and weak, and its gate area holds the trip node against vss. Longer than
+* 12 um it holds the node low enough to clamp a slow dead-rail start at slow_cold near 0.9 V.
+xdown gate trip vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* four fingers of 5 um, l=0.5 keeps its leakage inside the idle budget
+xup gate trip rail rail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+
+* rail rise path
+* The hold node sits on its capacitor, so a rising rail opens the hold diode with a current of the
+* capacitor times the slope, and the kick device copies it twenty times into the shunt gate. The
+* trip node needs some 30 ns to let the pull-up open after a switch-off edge at +10 dBm, and
+* this path drives the gate in the meantime.
+* diode of the mirror
+xhold hold hold rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* about 0.4 pF, 4 uA in the diode at 10 mV/ns
+xholdcap hold vss sky130_fd_pr__cap_mim_m3_1 w=20 l=10
+* twenty times the diode
+xkick kick hold rail rail sky130_fd_pr__pfet_01v8_lvt w=8.4 l=1 ad=2.44 as=2.44 pd=17.38 ps=17.38
+
+* hold return
+* Without a path down, every overshoot leaves the hold node high, and the kick fades over a few
+* modulation slots. Two diodes to vss pull it back, fast while it sits high and with about 4 nA
+* at 1.2 V, which the kick copies into the idle current.
+* short for a quick return, as 16 um ones let the kick fade at tt
+xsink1 hold hold sink vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsink2 sink sink vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* kick limit
+* The follower lets the kick lift the gate no higher than a threshold below the rail. A slow
+* dead-rail start at slow_cold also opens the hold diode, and the gate then stays below the
+* shunt's threshold until the rail has passed about 0.9 V.
+* wide, so its own drop costs little gate swing at +10 dBm
+xfollow kick rail gate vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * compensation
-* The Miller capacitor is small on purpose: a larger one steadies the loop further but holds the
-* gate up while the rail droops, which slows the turn-off.
-* about 8 fF, 45 deg or more from 10 uA to 3.1 mA
-xmiller trip gate sky130_fd_pr__cap_mim_m3_1 w=2 l=1.75
-* about 100 fF of rail edge feedforward
-xedge rail gate sky130_fd_pr__cap_mim_m3_1 w=5 l=10
+* The Miller capacitor slows the turn-on and turn-off by its charge on sub-uA currents, so it is
+* only as large as a 45 degree margin needs with some room.
+* about 17 fF
+xmiller trip gate sky130_fd_pr__cap_mim_m3_1 w=7 l=1
+* The rail-to-gate capacitor is kept small. It pushes the gate in phase with the rail and costs
+* margin, and the kick path catches a fast rail edge.
+xedge rail gate sky130_fd_pr__cap_mim_m3_1 w=2 l=1.25
 .ends clamp_sense
 
 .subckt clamp_shunt gate rail vss
