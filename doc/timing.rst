@@ -8,67 +8,99 @@ first frame, with a ceiling of 22 us.
 CPU time of the carrier run
 ---------------------------
 
-At tt with a maximum step of 100 ps the run ended at 12.33 us, after 150,055 time points (82 ps on
-average), in about 35 minutes of CPU on a machine that was running six to ten other simulations at
-the same time. Its figures (schematic):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Value
-   * - rail_min_v (from 2 us)
-     - 1.221 V
-   * - rail_max_v (from 2 us)
-     - 1.386 V
-   * - rail at 2 us
-     - 1.321 V
-   * - reset release after the rail reaches 90%
-     - 0.19 us
-   * - bits seen at the coil
-     - 110101, bit_errors = 0
-   * - bit rate
-     - 995.5 kHz
-
-Almost all of the cost is in the logic. A 1 us probe of the core and clamp alone took 14 s, and adding
-six sky130_fd_sc_hd__dfrtp_1 flip-flops (144 transistors) took it to 67 s. The kit's cell transistors
-cost about 7 to 9 us of CPU each per time step here, and the sequencer has 562 of them, so every
-time step of the carrier run costs about 5 ms.
-
-Time-step study
----------------
-
-The carrier forces steps of about 80 ps even with no cap, so the maximum step decides the CPU time
-almost alone. Three caps were run at tt.
+The figures below are user CPU seconds of single ``signoff sim`` runs on the schematic, with
+``.options klu``. The machine was running five to eight other simulations at the same time, which
+inflates CPU time here by up to about two times against an idle machine.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Maximum step
-     - Result
-   * - ``tag`` at tt
-     - 25 ps
-     - ended by hand after about 75 minutes, in slot 1 of the frame, with no figures
-   * - ``tag`` at tt
-     - 50 ps
-     - ended by hand at the same time, in slot 1, with no figures
-   * - ``tag`` at tt
-     - 100 ps
-     - finished, figures above
-   * - ``rail`` at tt, +3 dBm, 4 us
-     - 25 ps
-     - rail at 4 us 1.2376 V, peak 1.409 V, 161,416 points, 451 s
-   * - ``rail`` at tt, +3 dBm, 4 us
-     - 50 ps
-     - rail at 4 us 1.2389 V, peak 1.404 V, 83,107 points, 278 s
-   * - ``rail`` at tt, +3 dBm, 4 us
-     - 100 ps
-     - rail at 4 us 1.2445 V, peak 1.378 V, 47,440 points, 214 s
+     - Circuits
+     - Ended at
+     - Accepted / rejected points
+     - Newton iterations
+     - CPU
+   * - ``tag`` tt, 100 ps
+     - commit edeb17b
+     - 12.42 us
+     - 146,720 / 31,874
+     - 623,199
+     - 2819 s
+   * - ``tag`` tt, 100 ps
+     - commit f14e243 (new oscillator and POR)
+     - 13.28 us
+     - 155,294 / 36,900
+     - 683,401
+     - 3414 s
+   * - ``tag`` fast_hot, 100 ps
+     - commit f14e243
+     - 10.44 us
+     - 123,810 / 23,463
+     - 521,922
+     - 2734 s
 
-On the shorter ``rail`` testbench the rail at 50 ps lies within 1.3 mV of the 25 ps run (peak within
-5 mV), and at 100 ps within 7 mV (peak 31 mV lower). By the rule that we keep the largest step whose
-rail is within 5 mV of the finest, the carrier run should use 50 ps. It uses 100 ps for now, because
-at 50 ps a carrier run takes about 1.75 times as many steps and three corners no longer fit CI's
-time. The bits of the carrier run were not compared across steps, because the 25 ps and 50 ps
-carrier runs did not finish. This gap stands in ``signoff/pending`` under ``timestep``.
+About three quarters of the time is spent loading the matrix, that is, evaluating the devices, and
+the kit's cell transistors of the sequencer are most of the devices. The oscillator of commit f14e243
+runs at 890 kHz in the carrier run against 914 kHz before, so its frame ends 0.9 us later.
+
+Time-step study
+---------------
+
+The carrier sets the step, so a larger cap on the step saves almost nothing: at 200 ps the run
+needs about as many accepted points as at 100 ps and rejects more. All runs at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - Circuits
+     - rail_min_v
+     - rail_max_v
+     - Rail at 2 us
+     - Bits (rate)
+     - CPU
+   * - 25 ps
+     - commit edeb17b
+     - no figure
+     - no figure
+     - no figure
+     - stopped by signoff after 90 minutes of wall time
+     - 5240 s
+   * - 50 ps
+     - commit edeb17b
+     - 1.1989 V
+     - 1.4075 V
+     - 1.2890 V
+     - 110101 (914.1 kHz)
+     - 4102 s
+   * - 100 ps
+     - commit edeb17b
+     - 1.2030 V
+     - 1.3757 V
+     - 1.2865 V
+     - 110101 (914 kHz)
+     - 2819 s
+   * - 100 ps
+     - commit f14e243
+     - 1.2028 V
+     - 1.3778 V
+     - 1.2887 V
+     - 110101 (889.9 kHz)
+     - 3414 s
+   * - 200 ps
+     - commit f14e243
+     - 1.2003 V
+     - 1.3722 V
+     - 1.2908 V
+     - 110101 (892.1 kHz)
+     - 3283 s
+
+The bits are the same at every step that finished. Against the 50 ps run, the 100 ps run gives the
+lowest rail within 4.1 mV and the rail at 2 us within 2.5 mV, but it reads the highest rail 32 mV
+low, so 100 ps does not meet the rule that the rail stays within 5 mV of the finest step. The
+shorter ``rail`` testbench showed the same at +3 dBm (peak 31 mV low at 100 ps against 25 ps). The
+carrier run still uses 100 ps, because 50 ps costs about 1.45 times the CPU time, and three corners
+at 50 ps would take the whole run well past CI's time on a small machine. The highest rail has
+more than 0.2 V of room under its 1.6 V limit at every corner. This stands open in
+``signoff/pending`` under ``timestep``.
