@@ -37,9 +37,10 @@ First review
    * - After each switch-on edge the shunt stayed on and drained the store.
      - Serious
      - A gain stage that drives the shunt gate both ways, and the clamp counted in the droop
-       budget. The aim was a turn-off within 20 ns. Measured, it takes 39 ns at tt and 132 ns at
-       slow_cold (design failures document, Clamp), so this case is still open.
-     - ``rail`` min_v; ``tag`` rail_settled_min at fast_hot
+       budget. The aim was a turn-off within 20 ns. Measured, the present clamp takes 46 ns at tt
+       and 133 ns at slow_cold (design failures document, Clamp), so this case is still open.
+     - ``rail`` min_v; ``tag`` rail_settled_min at fast_hot; open in ``signoff/pending``
+       (``clamp_turn_off``)
    * - The bias line took 3 us to charge from 100 nA.
      - Serious
      - Start-up boost that switches itself off once the bias settles.
@@ -154,11 +155,15 @@ the carrier run timed.
    * - The clamp turns on too late after the last switch-off edge, so the rail peaks at 1.661 V
        at +10 dBm, tt.
      - Serious
-     - CLAMP_ROW
+     - A kick path in parallel with the gain stage: while the rail rises fast, the charging current
+       of a 0.4 pF hold node is copied twenty times into the shunt gate through a follower. The
+       rail testbench peaks at 1.543, 1.542 and 1.291 V at +10 dBm (tt, slow_cold, fast_hot), the
+       third recorded attempt (design failures document, Clamp).
      - ``rail`` rail_peak_10dbm at every corner
    * - The clamp sense's deep n-well has no net and no junction.
      - Serious
-     - CLAMP_WELL_ROW
+     - Both stack diodes sit in the common p-well, and the upper one is half as long to offset its
+       body effect, so the sense has no isolated well at all.
      - ``rail`` at slow_cold, ``clamp`` at every corner
    * - The rate ratio spreads from 1.925 to 2.108 over 25 samples.
      - Serious
@@ -168,8 +173,11 @@ the carrier run timed.
      - ``rate`` rate_ratio, 30 samples
    * - A carrier run costs about 35 CPU minutes, almost all of it in the standard cells.
      - Serious
-     - CPU_ROW
-     - CPU times in the simulation-time document
+     - Not fixed. The carrier runs now use KLU, and the rate and rail testbenches load the clock
+       with inverter inputs for most of the flip-flop clock pins. One whole signoff run still took
+       304 minutes of CPU time on a loaded machine, against the aim of 120.
+     - CPU times in the simulation-time document; open in ``signoff/pending``
+       (``cpu_budget``)
    * - A1 and A2 were decoded into four word-line flip-flops straight from the pins, so a pin edge
        in the setup window could strobe two word lines or none.
      - Moderate
@@ -183,8 +191,8 @@ the carrier run timed.
      - ``power`` (load_power)
    * - The clamp bench's rectifier stand-in is an ideal 150 pF.
      - Minor
-     - CLAMP_BENCH_ROW
-     - ``clamp``
+     - Not changed in this landing.
+     - Open, listed in ``signoff/pending`` (``clamp_bench_load``)
    * - The rectifier leaves out the deep n-well to substrate diode.
      - Minor
      - Still left out: the kit's well diode models fail in ngspice (design failures document,

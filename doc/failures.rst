@@ -62,28 +62,46 @@ Tap lag on a fast rail edge
     latched the rail at 0.82 V at ss. Fixed with a PMOS balance device that matches the input's gate
     load.
 
-Peak at +10 dBm after the last switch-off edge (open)
-    The rail testbench at +10 dBm peaks at 1.73 V at tt with the first clamp, not at the dead-rail start
-    but at 9.06 us, just after the last switch-off edge, while the rail recovers from 1.16 V at about
-    10 mV/ns. The comparator's trip node never falls far: the lvt input at a 0.8 V tap only just
-    out-pulls the limiting PMOS, whose current grows with the rail, so the gate rises only near 1.6 V.
-    A skewed driver (long, weak pull-down and a wide pull-up) brought the peak to 1.661 V at tt in CI
-    (1.545 V at fast_hot). A shunt twice as wide did not lower the peak, because the peak is set by
-    the turn-on delay, and it broke the margin bench at slow_cold, where the loop gain stays above
-    unity to 10 GHz through capacitive paths. A capacitor from the trip node to vss locked the start
-    with the rail held at 0.7 to 0.8 V. A second, fast overvoltage path did not engage before 1.49 V
-    and raised the idle current to 0.29 uA. A 2 fF Miller capacitor gives 1.584 V on a surrogate but
-    only 35 degrees of margin. A regular-threshold input tracks the corners well (onset 1.279, 1.222
-    and 1.213 V) but needs about 100 fF of Miller capacitance for 53 degrees, which slows the turn-off
-    to 105 ns. That input is the next attempt.
+Peak at +10 dBm after the last switch-off edge
+    The rail testbench at +10 dBm peaked at 1.73 V at tt with the first clamp, not at the dead-rail
+    start but at 9.06 us, just after the last switch-off edge, while the rail recovers from 1.16 V at
+    about 10 mV/ns. The comparator's trip node never fell far: the lvt input at a 0.8 V tap only just
+    out-pulled the limiting PMOS, whose current grows with the rail. Three attempts are recorded.
+
+    1. A skewed driver (long, weak pull-down and a wide pull-up) gave 1.661 V at tt in CI (1.545 V
+       at fast_hot). Missed. On the way, a shunt twice as wide did not lower the peak and broke the
+       margin at slow_cold, a capacitor from the trip node to vss locked the start at 0.7 to 0.8 V,
+       a second overvoltage path engaged only at 1.49 V, and a 2 fF Miller capacitor left 35 degrees.
+    2. Both stack diodes in the common p-well (the upper one half as long, which also removes the
+       isolated well of the sense), a regular-threshold comparator input, a 20 um pull-up and a 12 um
+       pull-down gave 1.580 V at tt and 1.600 V at slow_cold, with 49 degrees of margin at tt. Met
+       with no room.
+    3. A kick path added to that: a PMOS diode charges a 0.4 pF hold node, and while the rail rises
+       fast a PMOS twenty times wider copies the charging current into the shunt gate, through a
+       follower whose gate is on the rail. It gives 1.543, 1.542 and 1.291 V (tt, slow_cold,
+       fast_hot), with 51, 67 and 74 degrees of margin. Met.
+
+Kick path stalls a slow start
+    With the kick mirror on the shunt gate directly, a slow ramp at slow_cold held the gate near the
+    rail and the rail stalled at 0.75 to 0.8 V for over 1 us. At 0.7 mV/ns the kick gives about 0.7 uA,
+    more than the gate pull-down sinks at a low rail. The follower between the kick and the gate
+    fixed it.
+
+Kick path fades over the modulation slots
+    Without a way down for the hold node, every overshoot left it high, so each later rise had to
+    climb back before the diode conducted. The tt peak was then 1.579 V, no better than attempt 2,
+    and on a 13-slot stand-in it climbed from 1.49 to 1.60 V. Two 0.42/4 lvt diodes from the hold
+    node to vss bring it back. They carry about 4 nA at 1.2 V, which the kick copies twenty times,
+    so the clamp's current at 1.2 V, tt, rose from 167 to 255 nA. On the stand-in, slow_cold still
+    climbs over about 26 us, so a run longer than the 9.5 us testbench would show how much of the
+    58 mV slow_cold margin lasts.
 
 Slow turn-off (open)
-    After the rectifier stops, the shunt takes 39 ns at tt and 132 ns at slow_cold to turn off, against
-    20 ns. The comparator output is pulled up only by the 0.3 uA reference through the Miller
-    capacitor. With the switch held on for 8 us this drains about 70 mV at tt and 158 mV at slow_cold
-    from the store. The skewed driver brought the turn-off to 33, 107 and 28 ns (tt, slow_cold,
-    fast_hot) on a surrogate testbench. At slow_cold the onset (1.054 V) sits at the rectifier-limited
-    rail, so the clamp regulates there and drains the store at every switch-on edge.
+    After the rectifier stops, the first clamp took 39 ns at tt and 132 ns at slow_cold to turn off,
+    against 20 ns, because the comparator output is pulled up only by its 0.3 uA reference through
+    the Miller capacitor. With the switch held on for 8 us this drains about 70 mV at tt and 158 mV
+    at slow_cold from the store. The present clamp takes 46 ns at tt and 133 ns at slow_cold on a
+    +3 dBm stand-in, because its Miller capacitor and gate node are larger. Not fixed.
 
 Power-on reset
 --------------
@@ -194,3 +212,10 @@ Stop condition written with ``>``
     In ngspice's control language ``>`` redirects output, so ``let done = time > ceiling`` wrote a file
     named after the expression and left ``done`` unset. The first carrier run then stopped after the
     first word-line strobe. The condition now uses ``gt``.
+
+Rail stays low at slow_cold
+    In the carrier run at slow_cold the rail is 0.30 V at 2 us and reaches only 0.825 V by 18 us, so
+    the bit reader finds no frame (CI run of commit d34bee9). The clamp before the present one gave
+    the same (0.827 V). The rail testbench, which holds the core, the clamp, the POR and the
+    oscillator, reaches 1.1 V at +3 dBm there, so the load that the rest of the tag adds at a low
+    rail is the suspect. The cause is not found yet.

@@ -25,33 +25,40 @@ Tcl.
 ## Results
 
 All figures below come from one `signoff run` of `signoff/tag.toml` in a clean clone (CI run of
-2026-12-22, schematic netlists with estimated wire loads; nothing is extracted yet). Where a row is
-not met, it stands in `signoff/pending` with its reason.
+2026-12-23 on commit d34bee9, schematic netlists with estimated wire loads; nothing is extracted
+yet). Where a row is not met, it stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | Carrier run: word 110101 at the coil (bit errors) | 0 | 0 | no figure | 0 | open (slow_cold) |
-| Carrier run: lowest rail from 2 us | at least 0.9 V | 1.200 V | no figure | 1.177 V | open (slow_cold) |
-| Carrier run: highest rail from 2 us | at most 1.6 V | 1.379 V | no figure | 1.291 V | open (slow_cold) |
-| Carrier run: bit rate | | 913 kHz | | 1068 kHz | |
-| Carrier run: reset release after the rail reaches 90% | | 0.23 us | | 0.07 us | |
-| Rail peak at +10 dBm | at most 1.6 V | 1.661 V | no figure | 1.545 V | open |
-| Rail at 0 dBm from 2 us (stretch) | at least 0.9 V | 1.091 V | | | met |
-| Words from the bench rail, 4 words at 2 rates | 0 errors | word 0 exact, words 1 to 3 wrong | | | open |
-| Fast rate | 600 to 1400 kHz | 911 kHz | 861 kHz | 1107 kHz | met |
-| Slow rate | 300 to 700 kHz | 457 kHz | 437 kHz | 563 kHz | met |
-| Rate ratio, 30 mismatch samples | 1.9 to 2.1 | 1.925 to 2.108 (5 samples give no figure) | | | open |
-| Load power at 1.2 V, 1 MHz | at most 6 uW (stretch 3 uW) | 2.04 uW | | | met |
-| Modulation depth at +3 dBm | at least 20% | 72.2% | 75.9% | 61.6% | met |
-| Reset release after 90% of the rail | at most 1 us | 0.33 us | 0.53 us | 0.20 us | met |
-| Bias start-up, 0.5 us and 50 us ramps | at most 1 us | 0.64 us, 0 | no figure | 0.50 us, 0 | open (slow_cold) |
-| Clamp phase margin | at least 45 deg | 62.4 deg | 88.7 deg | 63.8 deg | met |
+| Carrier run: lowest rail from 2 us | at least 0.9 V | 1.193 V | no figure (0.300 V at 2 us) | 1.013 V | open (slow_cold) |
+| Carrier run: highest rail from 2 us | at most 1.6 V | 1.353 V | no figure (0.825 V) | 1.173 V | open (slow_cold) |
+| Carrier run: bit rate | | 890 kHz |  | 1089 kHz | |
+| Carrier run: reset release after the rail reaches 90% | | 0.10 us |  | 0 (before 90%) | |
+| Rail peak at +10 dBm | at most 1.6 V | 1.544 V | 1.542 V | 1.290 V | met |
+| Rail at 0 dBm from 2 us (stretch) | at least 0.9 V | 1.061 V | | | met |
+| Words from the bench rail, 4 words at 2 rates | 0 errors | 0 in all 8 reads | | | met |
+| Fast rate | 600 to 1400 kHz | 874 kHz | 647 kHz | 1273 kHz | met |
+| Slow rate | 300 to 700 kHz | 437 kHz | 328 kHz | 652 kHz | met |
+| Rate ratio, 30 mismatch samples | 1.9 to 2.1 | 1.964 to 2.034 | | | met |
+| Load power at 1.2 V, 1 MHz | at most 6 uW (stretch 3 uW) | 2.20 uW | | | met |
+| Modulation depth at +3 dBm | at least 20% | 73.9% | 50.4% | 65.0% | met |
+| Reset release after 90% of the rail, 0.5 us ramp | at most 1 us | 0.35 us | 0.72 us | 0.18 us | met |
+| Rail at reset release, 0.5, 5 and 50 us ramps (own row) | at least 0.6 V | 0.71 V or more | 0.71 V or more | 0.70 V or more | met |
+| Rail at reset release after a dip to 0.3 V (own row) | at least 0.6 V | 1.20 V | 0.90 V | 1.60 V | met |
+| Bias start-up, 0.5 us and 50 us ramps | at most 1 us | 0.81 us, 0 | 0.41 us, 0.17 us | 0.59 us, 0 | met |
+| Clamp phase margin | at least 45 deg | 51.4 deg | 66.5 deg | 74.1 deg | met |
 | Model against transistors | at most 50 mV | | | | not built yet |
 | Logic testbench, reset test, flow | | | | | not built yet |
 
-"No figure" means that the testbench's operating point failed at that corner, which counts as a
-failure. The carrier run took 35 minutes of wall time within the CI run, which took 2102 s in all on
-8 cores.
+The rate ratio holds over the 30 samples, but the absolute rate does not: the fast rate spans 564 to
+1011 kHz over the same samples, so one sample falls under 600 kHz (and under 300 kHz at the slow setting). No row holds the rate under
+mismatch yet, and `signoff/pending` lists it. The clamp's onset is 1.268 V at tt, 1.288 V at
+slow_cold and 1.066 V at fast_hot, and at 1.2 V and tt it draws 255 nA.
+
+The CI run took 3861 s of wall time on 8 cores and 18,694 (312 minutes) s of CPU time in all, against an aim
+of 120 minutes of CPU time, which is not met. At slow_cold the carrier run's rail rises to only
+0.825 V by 18 us, so no frame is read there; the cause is not found yet (`signoff/pending`). The simulation-time document gives the CPU time of each testbench.
 
 ## Ports
 
@@ -105,4 +112,4 @@ corner's supply does not set it.
 
 - `doc/design_review.rst`: the cases found by the reviews of the plan, with their fixes and runs.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
-- `doc/timing.rst`: CPU time of the carrier run and its time-step study.
+- `doc/timing.rst`: CPU time of each testbench, and the carrier run's time-step study.
