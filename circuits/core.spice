@@ -18,10 +18,4 @@ xtank tank_p tank_n tankcap
 xrect rect_p rect_n mod rail vss rectifier
 xswitch switch_p switch_n mod rail vss modswitch
 
-* estimated wire loads
-cwire_tank_p tank_p vss 15f
-cwire_tank_n tank_n vss 15f
-cwire_rail rail vss 20f
-cwire_mod mod vss 5f
-
 .ends core
