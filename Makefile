@@ -4,6 +4,8 @@ CORNER ?= tt
 SPEED ?= 1000k
 WORD ?= 00
 
+PYTHON_EXE ?= python3
+
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
@@ -36,7 +38,17 @@ test:
 check: all test
 	signoff run signoff/tag.toml
 
-layout extract model sweep-power:
+# The script writes core.mag and core.gds into CORE_OUT, then the PNG is rendered from the GDS
+layout:
+	mkdir -p build/layout
+	CORE_OUT=build/layout magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/layout/magic.log 2>&1 < /dev/null
+	test -s build/layout/core.gds
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/core_layout.png
+
+extract: layout
+	signoff extract signoff/core.toml
+
+model sweep-power:
 	@echo "make $@: not built yet; it stands in signoff/pending"
 	@exit 1
 

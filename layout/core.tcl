@@ -1,13 +1,14 @@
 # Drawn RF core (tankcap, rectifier, modswitch), mirrored about x = 0 with coil_p on the left.
-# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
-# Environment: CORE_OUT (folder for core.mag and core.gds), SWITCH_FINGERS (default 8).
+# CORE_OUT names the folder for core.mag and core.gds (default build/layout).
 
 set out_dir [expr {[info exists env(CORE_OUT)] ? $env(CORE_OUT) : "build/layout"}]
-set switch_fingers [expr {[info exists env(SWITCH_FINGERS)] ? $env(SWITCH_FINGERS) : 8}]
 file mkdir $out_dir
 
+# Switch fingers, 6 um each
+set switch_fingers 8
+
 # Tank plate length, the value retuned after extraction
-set tank_l 21.9
+set tank_l 20.75
 
 # drawing helpers, all in um
 proc shape {layer x1 y1 x2 y2} {
@@ -32,7 +33,7 @@ proc via {kind x1 y1 x2 y2} {
     }
 }
 
-# A horizontal m3 line from x1 to x2 over a band, tapped down to m2 at the device and up to an m4 bus
+# m3 lines and their taps down to m2 and up to m4
 proc line {x1 x2 y1 y2} {
     shape m3 [expr {min($x1,$x2)}] $y1 [expr {max($x1,$x2)}] $y2
 }
@@ -56,7 +57,7 @@ proc place {cell name x y {orient 0}} {
     identify $name
 }
 
-# finger pitch and poly contact offset of the kit's generator, by gate length and type
+# finger pitch of the kit's generator
 proc pitch {l} {
     if {$l < 0.185} {return 0.48}
     return [expr {$l + 0.29}]
@@ -197,7 +198,7 @@ shape m5 38 [expr {$tank_bottom-12}] 60 [expr {$tank_top+2}]
 via 4 -39.6 [expr {$tank_bottom+1}] -37.0 [expr {$tank_top-1}]
 via 4 37.0 [expr {$tank_bottom+1}] 39.6 [expr {$tank_top-1}]
 
-# crossings: each bottom strap reaches the far band on m5, two bridges a plate
+# bottom straps across to the far band, two m5 bridges a plate
 for {set unit 0} {$unit < 4} {incr unit} {
     set yc [expr {$tank_y + ($unit-1.5)*$pitch_y}]
     shape m5 -5.3 [expr {$yc+1.5}] 60 [expr {$yc+9}]
@@ -254,7 +255,7 @@ set dp1 [small xdp1 pfet_01v8 0.84 -5.5 $drv_y]
 set dn2 [small xdn2 nfet_01v8 0.84 5.5 $drv_y]
 set dp2 [small xdp2 pfet_01v8 1.68 10 $drv_y]
 
-# driver lines: gate on top, then mod_b, then mod; vss and rail below
+# driver lines, gate, mod_b and mod above, vss and rail below
 set line_gate [list [expr {$drv_y+6}] [expr {$drv_y+7}]]
 set line_modb [list [expr {$drv_y+4.2}] [expr {$drv_y+5.2}]]
 set line_mod [list [expr {$drv_y+2.4}] [expr {$drv_y+3.4}]]
