@@ -10,7 +10,9 @@ set switch_fingers 8
 # Tank plate length, the value retuned after extraction
 set tank_l 20.75
 
-# drawing helpers, all in um
+# drawing helpers
+# Every coordinate carries a um suffix and Magic stays in internal units, because the kit's
+# generators misdraw under `units microns`.
 proc shape {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
@@ -449,7 +451,7 @@ for {set row 0} {$row < 4} {incr row} {
 set bus_top [expr {$drv_y-3}]
 set bus_bottom [expr {$store_y-20}]
 foreach bus [list $bus_vss_l $bus_vss_r $bus_rail_l $bus_rail_r] {
-    shape m4 [lindex $bus 0] $bus_bottom [lindex $bus 1] [expr {$drv_y-3}]
+    shape m4 [lindex $bus 0] $bus_bottom [lindex $bus 1] $bus_top
 }
 foreach bus [list $bus_out_l $bus_out_r] {
     shape m4 [lindex $bus 0] [expr {$row5-3}] [lindex $bus 1] [expr {$row3+3}]
