@@ -35,8 +35,9 @@ words: all
 test:
 	tclsh tests/all.tcl
 
-check: all test
+check: all test layout
 	signoff run signoff/tag.toml
+	signoff run signoff/core.toml
 
 # The script writes core.mag and core.gds into CORE_OUT, then the PNG is rendered from the GDS
 layout:

@@ -20,8 +20,11 @@ xsense early rail foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd
 xfooter foot held vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * delay, charged only above the level
-* off once released, since early then rests at the rail
-xfeed feed early rail rail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Off once released, since early then rests at the rail. Two in series, because a single lvt
+* device leaked enough at ff and 70 C to lift the delay to three quarters of a slowly rising
+* rail, which released the reset at 0.45 V on a 50 us ramp to 0.9 V.
+xfeed1 feedtop early rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfeed2 feed early feedtop rail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 2 x 171 squares, about 120 kohm
 xres1 feed mid vss sky130_fd_pr__res_high_po_0p35 l=60
 xres2 mid delay vss sky130_fd_pr__res_high_po_0p35 l=60

@@ -140,6 +140,16 @@ Dip not seen at slow_cold
     to act, so the dip signal lifts the trigger output through a source follower and pulls rst_n
     down directly.
 
+Reset released at 0.45 V at fast and hot devices on a low rail
+    At the crossing of ff and 70 C with the rail ramped to 0.9 V in 50 us, rst_n rose at a 0.45 V
+    rail, before the level detector had tripped. The delay node followed the rail at about three
+    quarters of it, fed by the off-state leakage of the lvt feed device, which the clear device,
+    barely on through the footer at that rail, could not hold down. On a 50 us ramp to 1.6 V the
+    rail passes the same levels in half the time and the release came at 0.70 V. The feed is now
+    two 2/0.5 devices in series, whose stacked leakage is far smaller. The release then comes at a
+    0.70 V rail at that crossing, and at 0.83 us after 90% of the rail at slow_cold on a 0.5 us
+    ramp (0.72 us before). The crossing is kept as the own row por_release_rail_hot_low.
+
 rst_n lifted on a fast ramp
     With the trigger's pmos feedback gone, rst_n reached 0.34 V at a 0.48 V rail at tt. The coupling
     of the reset pins to the rail lifts rst_n before anything conducts. Wider trigger pull-ups, a
@@ -214,8 +224,12 @@ Stop condition written with ``>``
     first word-line strobe. The condition now uses ``gt``.
 
 Rail stays low at slow_cold
-    In the carrier run at slow_cold the rail is 0.30 V at 2 us and reaches only 0.825 V by 18 us, so
-    the bit reader finds no frame (CI run of commit d34bee9). The clamp before the present one gave
-    the same (0.827 V). The rail testbench, which holds the core, the clamp, the POR and the
-    oscillator, reaches 1.1 V at +3 dBm there, so the load that the rest of the tag adds at a low
-    rail is the suspect. The cause is not found yet.
+    In the carrier run at slow_cold the rail was 0.30 V at 2 us and reached only 0.825 V by 18 us, so
+    the bit reader found no frame (CI run of commit d34bee9). Four-microsecond windows of the carrier
+    run at slow_cold showed a differential tank amplitude of 0.51 V with a 100 ps maximum step and
+    0.63 V with 50 ps, the same as the rail testbench, which runs at 50 ps and reached 1.1 V by 4 us.
+    Worked from the frequency warp of the trapezoidal rule, a 100 ps step (about ten points a cycle)
+    resonates the tank about 3.3% below its true frequency, and with the loaded Q near 11 that
+    detuning alone takes a fifth off the amplitude. At tt the rectifier has room for that, but at slow_cold the tank is already detuned by
+    the high capacitance corner and the devices are near threshold. The carrier run now uses a 50 ps
+    maximum step, where the warp is under 1%.
