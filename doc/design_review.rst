@@ -136,7 +136,10 @@ the carrier run timed.
      - Serious
      - Benches that start from a dead rail skip the operating point (``uic``, sources ramped
        from 0). The kit's well diode of the rectifier aborts even then, so it is left out (see
-       the design failures document, Rectifier).
+       the design failures document, Rectifier). Every rate sample now has a figure. The carrier
+       run at slow_cold then ran but stalled near 0.8 V: its 100 ps step warps the tank about 3.3%
+       low (design failures document, Carrier run). At 50 ps it reads the frame, but CI cannot
+       yet afford that step (``timestep`` and ``cpu_budget`` in ``signoff/pending``).
      - Every row at slow_cold; ``rate`` with 30 samples
    * - On a 5 us or 50 us ramp, or a dip to 0.3 V, the POR gives no reset.
      - Serious
@@ -169,13 +172,18 @@ the carrier run timed.
      - Serious
      - Each unit is two 0.6/20 devices in series, and the stage mirror diode is four stage
        sources, two by two, whose common offset was the largest share of the spread. The trim
-       resistor centres the ratio at 2.001 at tt.
+       resistor centres the ratio at 2.001 at tt. Over the 30 samples the ratio spans 1.964 to
+       2.037 with a mean of 2.0024.
      - ``rate`` rate_ratio, 30 samples
    * - A carrier run costs about 35 CPU minutes, almost all of it in the standard cells.
      - Serious
-     - Not fixed. The carrier runs now use KLU, and the rate and rail testbenches load the clock
-       with inverter inputs for most of the flip-flop clock pins. One whole signoff run still took
-       304 minutes of CPU time on a loaded machine, against the aim of 120.
+     - Not fixed. The carrier runs use KLU, and the rate testbench is about half as long. Timed
+       windows show where the time goes: with the sequencer replaced by resistors the circuit has
+       1105 equations instead of 4254 and the same 4.8 Newton iterations a point, and costs a sixth
+       of the time, so the cells cost by their number, not by extra iterations. Device bypass saved
+       14% but moved the lowest rail of the rail testbench by 26 mV, a looser ``reltol`` moved the
+       rail by 10 mV and saved nothing, and a filtered logic supply saved 5%; none was kept
+       (simulation-time document).
      - CPU times in the simulation-time document; open in ``signoff/pending``
        (``cpu_budget``)
    * - A1 and A2 were decoded into four word-line flip-flops straight from the pins, so a pin edge
@@ -191,7 +199,9 @@ the carrier run timed.
      - ``power`` (load_power)
    * - The clamp bench's rectifier stand-in is an ideal 150 pF.
      - Minor
-     - Not changed in this landing.
+     - Not changed yet. A testbench with the kit's store and the rectifier's output resistance was
+       built with the clamp repair below, and lowered the margin of the present clamp to 40.3 deg
+       at tt.
      - Open, listed in ``signoff/pending`` (``clamp_bench_load``)
    * - The rectifier leaves out the deep n-well to substrate diode.
      - Minor
@@ -208,3 +218,75 @@ the carrier run timed.
      - Minor
      - That row of the first review now gives the measured times.
      - This document
+
+Review of the clamp's place
+---------------------------
+
+Moving the clamp ahead of the store isolation device changes the architecture, so a reviewer who had
+no part in the change read it with the specification and the Clamp section of the brisk-coil
+architecture before it was built. The change read was the whole clamp, sense and shunt, on the
+rectifier output. The reviewer ran short decks of the rail testbench's circuit with that wiring
+(switch on for 1 us at +3 and +10 dBm, slow_cold, fast_hot and tt) and the clamp's loop-gain method
+on the new node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 33 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - After each switch-off edge at fast_hot and +3 dBm the kick path turns the shunt on while the
+       rectifier output is still below the rail, so the store drains backwards through the
+       isolation device. The rail dips from 1.092 to 0.962 V within 60 ns (16 mV with the present
+       wiring).
+     - Serious
+     - The sense stays on the rail and only the shunt moves to the rectifier output, so the sense
+       sees only the store's slow edges. Built and run: the rail stays at 1.045 V or more after the
+       switch-off edge at fast_hot.
+     - Short decks of the rail testbench; the repair is not in the design yet (below)
+   * - The clamp testbench clamps an ideal 150 pF and prints 180 deg plus the phase without
+       folding it, so a crossing at +169 deg would print 349 deg and pass.
+     - Serious
+     - Fold the phase into plus or minus 180 deg, and give the testbench the rectifier's output
+       resistance, the isolation device and the kit's store. Built with the repair.
+     - ``clamp`` (not in the design yet)
+   * - The rectifier output carries 0.05 to 0.19 V of carrier ripple into the sense, and the
+       clamp sinks up to 1.9 mA below its onset during a start at fast_hot and +10 dBm.
+     - Moderate
+     - Avoided by keeping the sense on the rail.
+     - Short decks of the rail testbench
+   * - With the clamp ahead of the isolation device every thin-oxide device stays under 1.8 V at
+       +10 dBm, but the output's crest reaches 1.608 V after a switch-off edge at slow_cold.
+     - Moderate
+     - A figure for the highest rectifier output at +10 dBm, with an own row at 1.8 V.
+     - ``rail`` out_peak_v (not in the design yet)
+   * - The isolation device's source-to-well junction is forward biased by up to 1.08 V for about
+       30 ns during a dead start at +10 dBm.
+     - Moderate
+     - The well is switched to the higher of the rectifier output and the rail by two small PMOS.
+       Built: at most 0.47 V of forward bias at slow_cold.
+     - ``rail`` well_forward_v, printed and judged by no row (not in the design yet)
+   * - At +10 dBm the rectifier output jumps to 1.465 V within 2 ns of a switch-on edge.
+     - Moderate
+     - 1.8 pF on the rectifier output. Built.
+     - ``rail`` out_peak_v (not in the design yet)
+   * - After the change the rail rows still judge the rail, the clamp's stability must be judged
+       on the new loop, and the power testbench's separation of the shunt current must still
+       work.
+     - Moderate
+     - The power testbench measures the shunt between the rectifier output and the shunt drain.
+       With the repair it reads 12.65 uW at tt against 2.2 uW, which is not explained yet.
+     - ``power`` (not in the design yet)
+   * - With the whole clamp on the rectifier output the sense's supply collapses while the switch
+       is on.
+     - Minor
+     - Avoided by keeping the sense on the rail.
+     - Short decks of the rail testbench
+
+The repair keeps the rectifier output at 1.704, 1.573 and 1.465 V at +10 dBm (tt, slow_cold,
+fast_hot) with the rail peak at 1.575, 1.504 and 1.324 V, and the clamp's margin at 51.8, 65.2 and
+74.3 deg (schematic runs of the rail and clamp testbenches). It is not in the design because of the
+unexplained power reading, so finding 16 stays open in ``signoff/pending``
+(``rectifier_overvoltage``).

@@ -103,6 +103,19 @@ Slow turn-off (open)
     at slow_cold from the store. The present clamp takes 46 ns at tt and 133 ns at slow_cold on a
     +3 dBm stand-in, because its Miller capacitor and gate node are larger. Not fixed.
 
+Shunt on the rectifier output (not taken in yet)
+    To keep the rectifier output within 1.8 V, the shunt was moved ahead of the store isolation
+    device, with the sense left on the rail. At +10 dBm and tt the output then reached 1.883 V 22 ns
+    after the first switch-off edge, since the sense lets go while the switch is on and about 4 mA
+    recharges the store through the 40 um isolation device. At 120 um, with 1.8 pF on the output to
+    stop the wider gate coupling the mod edge into it (a 0.35 V step within 2 ns), and with the
+    device's well switched to the higher of the output and the rail (the junction was forward biased
+    by up to 1.1 V on a dead start), the rail testbench gave 1.704, 1.573 and 1.465 V on the output
+    at tt, slow_cold and fast_hot. With the kit's store and the rectifier's output resistance in the
+    clamp testbench the margin fell to 39.8 deg at tt, and a Miller capacitor of 43 fF brought it to
+    51.8 deg. The power testbench then read 12.65 uW at tt against 2.2 uW, which is not explained, so
+    the repair is not in the design.
+
 Power-on reset
 --------------
 
@@ -193,6 +206,37 @@ Rate ratio spread
     mirror diode, whose offset is common to all three stages and moves the stage current's share of
     the period. The diode is now four stage sources, two by two, and sigma is 0.96% (1.962 to 2.034).
 
+Rate spread under mismatch (open)
+    Over 30 samples at tt the fast rate spans 564 to 1123 kHz (sigma 15.5%), and sample 28 falls
+    under 600 and 300 kHz. Runs with a 3 mV offset on one device at a time put most of it on the
+    2/2 lvt PMOS of the multiplier and their copy into the ratio line (0.8 to 1.9% of rate per mV
+    each), with the multiplier NMOS and the stage mirror adding 3 to 5% each. Not fixed, because
+    larger devices break the start-up (next entry).
+
+Start-up slowed by larger bias devices
+    With the multiplier PMOS at 2/8 and the NMOS at 5/2, the rate spread fell to sigma 7.5% (612 to
+    888 kHz), but bias_startup reached 1.56 us at tt and 1.99 us at slow_cold. The extra gate on
+    bias_p holds the line low for longer under the kick, the ratio line overshoots to 0.95 V against
+    0.74 V final, and it then relaxes on about 100 nA. The change was not taken. The start-up leg
+    has to change first, for example by discharging the ratio line when the kick lets go.
+
+Multiplier current fell with longer NMOS
+    With the multiplier NMOS at 5/2 instead of 2.5/1 the fast rate fell from 874 to 585 kHz, as the
+    longer devices lose drain-induced barrier lowering. Four resistors instead of six restored
+    840 kHz.
+
+Regular-threshold PMOS in the multiplier
+    At 2/2 and about 100 nA a regular-threshold PMOS needs about 1 V of source-gate voltage, and
+    bias_p settled at 0.198 V on a 1.2 V rail at tt. It cannot work from a 0.9 V rail and was dropped.
+
+Rate testbench too slow
+    The rate testbench took 53 s of CPU time at tt and up to 76 s at the other corners, 33 times in a
+    whole run. It now measures the slow setting first and stops at 15.5 us instead of 21 us, and its
+    clock load is one flip-flop and a gate pair of the same input area instead of two flip-flops and
+    ten inverters, which moved the rates by under 0.2%. A run costs about 28 s, within 0.2% of a
+    run with a 0.25 ns maximum step. A 2 ns step moved the fast rate by 0.45% and saved little, so
+    the 1 ns step stays.
+
 Sequencer
 ---------
 
@@ -208,6 +252,59 @@ Simulation time of the logic
     The first netlist had 671 transistors, and the logic costs about 6.6 us of CPU per transistor per
     25 ps step, so a carrier run took about 40 minutes. The shift register now shifts on every slot but
     the load and has no reset, which brought the netlist to 562 transistors.
+
+Words misread at the crossings
+    Word 0 at 1 MHz from the bench rail read with 1, 2 and 3 bit errors at the crossings slow_cold_high,
+    slow_passives_low and fast_passives_high (crossings document), with the 2 ns maximum step and
+    ``trtol=1`` that read all eight words exactly at tt. At slow_cold_high a bit was lost in the
+    shift register, and at fast_passives_high the slot counter skipped an edge. The same reads are
+    exact with a 0.5 ns step, and at fast_passives_high a 1 ns step still misread, so the step
+    control of the logic testbenches does not yet resolve the cells at every corner. A 5 ns step
+    misread at tt. Not fixed yet.
+
+Drawn core
+----------
+
+Generators misdrawn in micron units
+    Under ``units microns`` the 18-finger devices came out about 8 fingers wide and the MIM arrays as
+    single plates, because the kit's generators read box sizes in internal units. The script keeps
+    internal units and gives every coordinate with a ``um`` suffix.
+
+Switch gate in two halves
+    LVS found a gate net of its own and six devices against five. Gates under 0.26 um get poly
+    contacts on alternate ends, so one bar reached half the fingers. Both gate bars are now joined in
+    metal 4 on the axis.
+
+Coupling capacitors at half area
+    LVS gave 1800 um2 against 3600 um2, as two plates a side had been drawn instead of four.
+
+Switch wiring resistors narrow
+    The switch resistors were extracted at 4.85 by 20.15 um, because narrower metal 4 met the
+    resistor body. A full-width stub now ends each one.
+
+Rule errors in the first drawing
+    The guard rings had contacts on four sides and broke the contact spacing and metal 1 width at
+    their corners, so they now have contacts on the left and right only. An unused gate contact of
+    the driver broke the metal 1 minimum area. The 100 um storage fingers put n-diffusion more than
+    15 um from its tap, so they are now 25 um fingers in four rows of five a side. A via beside the
+    generator's own via column broke metal 3 spacing.
+
+Source reached only through a well
+    The first-stage PMOS was reported as reaching the rest of its net only through the well, as the
+    p-well taps of the deep n-well were taken for substrate taps. The isolated-substrate marker is
+    now drawn over the deep n-well.
+
+Resonance moved by extraction
+    With 21.9 um plates the extracted tank resonated at 1014.5 MHz with the bench coil at tt, against
+    1049.8 MHz for the schematic without wire loads. The plates are now 20.75 um, which gives
+    1039.5 MHz extracted.
+
+Modulation depth at slow_cold on the extracted core (open)
+    The extracted core gives 18.5% at slow_cold (17.2% with the clamp in the testbench), against 69%
+    for the schematic before the retune. With the tank at 1.04 GHz at tt, the high-capacitance
+    corner moves it to 990 MHz, the rail is only 0.90 V when the switch turns on at 2 us, and the
+    switch gets too little gate drive. Not fixed yet. A wider switch or more gate drive are the
+    options to try.
 
 Carrier run
 -----------

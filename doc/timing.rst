@@ -89,9 +89,9 @@ only good to about a factor of 1.5.
      - 3.2 min (1 MHz) to 4.7 min (500 kHz)
      - about 32 min
    * - ``rate``
-     - 33 (30 samples at tt and 3 corners)
-     - 42 s
-     - about 23 min
+     - 36 (30 samples at tt, 3 corners and 3 at a 0.9 V rail)
+     - about 28 s (42 s before the testbench was shortened)
+     - about 17 min
    * - ``power``
      - 1
      - 3.7 min
@@ -121,6 +121,78 @@ The CI run of commit d34bee9 took 18,694 s of user CPU time in all (312 minutes)
 wall time on 8 cores. That misses the aim of 120 minutes of CPU time by more than two times, and on
 a 2-core machine it would exceed CI's 120 minutes. This stands open in ``signoff/pending`` under
 ``cpu_budget``.
+
+Where the carrier run's time goes
+---------------------------------
+
+Short windows of the carrier run from a dead rail at tt, each made by ``signoff sim`` on a copy of
+the testbench, with ``rusage`` at the end. The machine ran four to eight other simulations at the
+same time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window and change
+     - Equations
+     - Accepted points
+     - Newton iterations
+     - CPU
+     - Rail at the end
+   * - 0 to 1.5 us, 100 ps, whole tag
+     - 4254
+     - 19,660
+     - 96,234
+     - 477 s
+     - 1.2784 V
+   * - 0 to 1.5 us, 100 ps, sequencer replaced by resistors
+     - 1105
+     - 19,718
+     - 94,866
+     - 76 s
+     - 1.2762 V
+   * - 0 to 1 us, 50 ps, whole tag
+     - 4254
+     - 20,751
+     - 80,294
+     - 414 s
+     - 1.18584 V
+   * - 0 to 1 us, 50 ps, ``bypass=1``
+     - 4254
+     - 20,759
+     - 80,527
+     - 356 s
+     - 1.18586 V
+   * - 0 to 1 us, 50 ps, ``bypass=1`` and ``reltol=3e-3``
+     - 4254
+     - 20,012
+     - 72,224
+     - 390 s
+     - 1.17557 V
+   * - 0 to 2 us, 50 ps, whole tag
+     - 4254
+     - 41,482
+     - 161,578
+     - 772 s
+     - not printed
+   * - 0 to 2 us, 50 ps, logic, ROM and oscillator behind 100 ohm and 10 pF
+     - 4254
+     - 41,476
+     - 161,557
+     - 735 s
+     - not printed
+
+The sequencer's 594 cell transistors make three quarters of the equations, because each kit
+transistor brings about five internal nodes (its body resistor network and its drain and source
+resistances). They do not add Newton iterations: with or without them a point takes about 4.8,
+set by the rectifier. They cost by their number, about five sixths of the time. Device bypass
+saved 14% here, but in the rail testbench at +10 dBm it saved 18% and moved the lowest rail from
+1.1267 to 1.1528 V, so it is not used. A looser ``reltol`` moved the rail by 10 mV and saved
+nothing, and a filtered supply for the logic saved 5%. None of these closes the gap to 120 minutes.
+
+The carrier run at slow_cold with a 50 ps step (commit 7d48155 with the 50 ps step, one
+``signoff sim`` on the loaded machine) ran to its 22 us ceiling in 5620 s of CPU time and 97
+minutes of wall time, with 443,435 accepted points and 1,489,749 Newton iterations. It read 110101
+at the coil (bit reader), so the slow_cold start needs this step, but CI cannot afford it yet.
 
 Time-step study
 ---------------
@@ -180,5 +252,7 @@ low, so 100 ps does not meet the rule that the rail stays within 5 mV of the fin
 shorter ``rail`` testbench showed the same at +3 dBm (peak 31 mV low at 100 ps against 25 ps). The
 carrier run still uses 100 ps, because 50 ps costs about 1.45 times the CPU time, and three corners
 at 50 ps would take the whole run well past CI's time on a small machine. The highest rail has
-more than 0.2 V of room under its 1.6 V limit at tt and fast_hot. This stands open in
+more than 0.2 V of room under its 1.6 V limit at tt and fast_hot. At slow_cold, however, the
+100 ps step stalls the rail near 0.8 V, since it warps the tank's resonance about 3.3% low, and a
+50 ps run reads the frame (design failures document, Carrier run). This stands open in
 ``signoff/pending`` under ``timestep``.

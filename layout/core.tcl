@@ -18,20 +18,12 @@ proc shape {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# a via with its metal above and below, each grown by the via's enclosure
 proc via {kind x1 y1 x2 y2} {
-    switch $kind {
-        1 {shape via1 $x1 $y1 $x2 $y2
-           shape m1 [expr {$x1-0.04}] [expr {$y1-0.04}] [expr {$x2+0.04}] [expr {$y2+0.04}]
-           shape m2 [expr {$x1-0.04}] [expr {$y1-0.04}] [expr {$x2+0.04}] [expr {$y2+0.04}]}
-        2 {shape via2 $x1 $y1 $x2 $y2
-           shape m2 [expr {$x1-0.06}] [expr {$y1-0.06}] [expr {$x2+0.06}] [expr {$y2+0.06}]
-           shape m3 [expr {$x1-0.06}] [expr {$y1-0.06}] [expr {$x2+0.06}] [expr {$y2+0.06}]}
-        3 {shape via3 $x1 $y1 $x2 $y2
-           shape m3 [expr {$x1-0.06}] [expr {$y1-0.06}] [expr {$x2+0.06}] [expr {$y2+0.06}]
-           shape m4 [expr {$x1-0.06}] [expr {$y1-0.06}] [expr {$x2+0.06}] [expr {$y2+0.06}]}
-        4 {shape via4 $x1 $y1 $x2 $y2
-           shape m4 [expr {$x1-0.12}] [expr {$y1-0.12}] [expr {$x2+0.12}] [expr {$y2+0.12}]
-           shape m5 [expr {$x1-0.12}] [expr {$y1-0.12}] [expr {$x2+0.12}] [expr {$y2+0.12}]}
+    set enclosure [dict get {1 0.04 2 0.06 3 0.06 4 0.12} $kind]
+    shape via$kind $x1 $y1 $x2 $y2
+    foreach layer [list m$kind m[expr {$kind+1}]] {
+        shape $layer [expr {$x1-$enclosure}] [expr {$y1-$enclosure}] [expr {$x2+$enclosure}] [expr {$y2+$enclosure}]
     }
 }
 
@@ -324,26 +316,24 @@ via 3 -0.9 [expr {[lindex $line_mod 0]+0.05}] 0.9 [expr {[lindex $line_mod 1]-0.
 shape m4 -0.9 [expr {[lindex $line_mod 0]-0.5}] 0.9 [expr {[lindex $line_mod 1]+0.5}]
 via 4 -0.7 [expr {[lindex $line_mod 0]-0.3}] 0.7 [expr {[lindex $line_mod 1]+0.3}]
 
+# Cross-coupled pair, mirrored about the axis: each gate on the other side's drain
+proc pair {left right type row drain_l drain_r source_l source_r} {
+    set dev [mos $left $type 10 0.35 18 -16 $row]
+    tap $dev drain $drain_l
+    tap $dev source $source_l
+    tap $dev gtop $drain_r
+    set dev [mos $right $type 10 0.35 18 16 $row]
+    tap $dev drain $drain_r
+    tap $dev source $source_r
+    tap $dev gbot $drain_l
+}
+
 # Rectifier rows, left device on rect_p or stage_p, right device mirrored
 set row1 [expr {$drv_y-22}]
-set dev [mos xn1p nfet_01v8_lvt 10 0.35 18 -16 $row1]
-tap $dev drain $bus_rect_p
-tap $dev source $bus_vss_l
-tap $dev gtop $bus_rect_n
-set dev [mos xn1n nfet_01v8_lvt 10 0.35 18 16 $row1]
-tap $dev drain $bus_rect_n
-tap $dev source $bus_vss_r
-tap $dev gbot $bus_rect_p
+pair xn1p xn1n nfet_01v8_lvt $row1 $bus_rect_p $bus_rect_n $bus_vss_l $bus_vss_r
 
 set row2 [expr {$row1-20}]
-set dev [mos xp1p pfet_01v8_lvt 10 0.35 18 -16 $row2]
-tap $dev drain $bus_rect_p
-tap $dev source $bus_mid_l
-tap $dev gtop $bus_rect_n
-set dev [mos xp1n pfet_01v8_lvt 10 0.35 18 16 $row2]
-tap $dev drain $bus_rect_n
-tap $dev source $bus_mid_r
-tap $dev gbot $bus_rect_p
+pair xp1p xp1n pfet_01v8_lvt $row2 $bus_rect_p $bus_rect_n $bus_mid_l $bus_mid_r
 
 # coupling capacitors, tops on the rectifier inputs, bottoms on the second stage
 set couple_half 63.2
@@ -370,14 +360,7 @@ sky130::deep_nwell_draw
 # The isolated p-well is marked as cut from the substrate, so its taps on mid are not taken for vss taps
 box values [lindex $dnw 0]um [lindex $dnw 1]um [lindex $dnw 2]um [lindex $dnw 3]um
 paint isosub
-set dev [mos xn2p nfet_01v8_lvt 10 0.35 18 -16 $row3]
-tap $dev drain $bus_stage_p
-tap $dev source $bus_mid_l
-tap $dev gtop $bus_stage_n
-set dev [mos xn2n nfet_01v8_lvt 10 0.35 18 16 $row3]
-tap $dev drain $bus_stage_n
-tap $dev source $bus_mid_r
-tap $dev gbot $bus_stage_p
+pair xn2p xn2n nfet_01v8_lvt $row3 $bus_stage_p $bus_stage_n $bus_mid_l $bus_mid_r
 
 # well ring to out, on its left and right sides
 foreach {xw bus} [list -26.03 $bus_out_l 26.03 $bus_out_r] {
@@ -392,14 +375,7 @@ foreach {xw bus} [list -26.03 $bus_out_l 26.03 $bus_out_r] {
     up $bus [expr {$row3-0.35}] [expr {$row3+0.35}]
 }
 
-set dev [mos xp2p pfet_01v8_lvt 10 0.35 18 -16 $row4]
-tap $dev drain $bus_stage_p
-tap $dev source $bus_out_l
-tap $dev gtop $bus_stage_n
-set dev [mos xp2n pfet_01v8_lvt 10 0.35 18 16 $row4]
-tap $dev drain $bus_stage_n
-tap $dev source $bus_out_r
-tap $dev gbot $bus_stage_p
+pair xp2p xp2n pfet_01v8_lvt $row4 $bus_stage_p $bus_stage_n $bus_out_l $bus_out_r
 
 # Isolation device on the axis
 set row5 [expr {$row4-22}]

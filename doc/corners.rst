@@ -1,0 +1,116 @@
+Crossings
+=========
+
+The three locked corners put slow devices at the low rail and in the cold, and fast devices at the
+high rail and in the heat, with the passives moving the same way. The ranges also allow the
+crossings below, which ``signoff/crossings.toml`` adds as corners for runs outside CI. Each block's
+shortest testbench was run once at each of them with ``signoff sim signoff/crossings.toml BENCH
+--corner NAME`` on schematic netlists. The POR, clamp and start-up runs use commit 4611acc. The
+words and rate runs use the commit before it (7d48155), whose oscillator, ROM and logic are the
+same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - Rail
+     - Temperature
+     - Resistors and capacitors
+   * - slow_cold_high
+     - ss
+     - 1.6 V
+     - 0 C
+     - high
+   * - fast_hot_low
+     - ff
+     - 0.9 V
+     - 70 C
+     - low
+   * - slow_passives_low
+     - ss
+     - 0.9 V
+     - 0 C
+     - low
+   * - fast_passives_high
+     - ff
+     - 1.6 V
+     - 70 C
+     - high
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 15 15 15 15
+
+   * - Testbench and figure
+     - Limit
+     - slow_cold_high
+     - fast_hot_low
+     - slow_passives_low
+     - fast_passives_high
+   * - ``por`` release after 90% of the rail, 0.5 us ramp
+     - at most 1 us
+     - 0.38 us
+     - 0.40 us
+     - 0.58 us
+     - 0.38 us
+   * - ``por`` lowest rail at release over 0.5, 5 and 50 us ramps
+     - at least 0.6 V
+     - 0.767 V
+     - 0.701 V
+     - 0.749 V
+     - 0.694 V
+   * - ``por_dip`` rail at the second release
+     - at least 0.6 V
+     - 1.600 V
+     - 0.900 V
+     - 0.900 V
+     - 1.599 V
+   * - ``rate`` fast and slow rate
+     - 600 to 1400 and 300 to 700 kHz
+     - 832.5 and 417.8 kHz
+     - 1018 and 515.5 kHz
+     - 806.3 and 409.7 kHz
+     - 1049.9 and 539.9 kHz
+   * - ``startup`` settling, 0.5 and 50 us ramps
+     - at most 1 us
+     - 1.016 us (missed) and 0
+     - 0.405 us and 0
+     - 1.020 us and 1.177 us (both missed)
+     - 0.887 us and 0
+   * - ``clamp`` phase margin
+     - at least 45 deg
+     - 66.5 deg
+     - 74.1 deg
+     - 59.5 deg
+     - 78.0 deg
+   * - ``words`` word 0 at 1 MHz, bit errors
+     - 0
+     - 1 (missed)
+     - 0
+     - 2 (missed)
+     - 3 (missed)
+
+The rate figures come from the rate testbench before it was shortened. The modulation testbench on the extracted core and the rail testbench were not run at the crossings.
+The POR's figures are from its netlist after the fix below. The runs took about 20 minutes of CPU
+time in all.
+
+What the crossings found
+------------------------
+
+- **The reset released at a 0.45 V rail** at fast_hot_low on a 50 us ramp, because leakage of the
+  feed device filled the delay before the level detector tripped. The feed is now two devices in
+  series (design failures document, Power-on reset). The case is kept as the own row
+  ``por_release_rail_hot_low``, which runs the POR testbench at fast_hot with the rail ramped to
+  0.9 V in 50 us (0.701 V, met).
+- **The words misread** at three crossings with the 2 ns step of the words testbench, and read
+  exactly at slow_cold_high and fast_passives_high with a 0.5 ns step. A 1 ns step still misread at
+  fast_passives_high. The logic testbenches need a step control that resolves the cells at every
+  corner (design failures document, Sequencer). Open in ``signoff/pending`` under ``crossings``.
+- **The bias start-up** misses 1 us with slow devices in the cold at both passives corners and
+  rails: 1.016 us at slow_cold_high and 1.020 and 1.177 us at slow_passives_low, against 0.41 us
+  at slow_cold. Not mended yet, and open in ``signoff/pending`` under ``crossings``.
+- The clamp's margin and the bit rates hold at every crossing.

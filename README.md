@@ -17,10 +17,17 @@ The reader sees the word as a change of the tank amplitude.
                                                                         d[5:0] ───────┘
 ```
 
-The circuits are hand-written SPICE in `circuits/`, one block a file. The sequencer is SystemVerilog
-in `rtl/`, synthesised with Yosys to sky130_fd_sc_hd cells and simulated as the kit's transistor
-netlists. The testbenches in `benches/` are plain ngspice decks, and the bit reader in `scripts/` is
-Tcl.
+The circuits are hand-written SPICE in `circuits/`, one block a file. The RF core (tank capacitor,
+rectifier and modulation switch) is drawn by a short Magic Tcl script, `layout/core.tcl`, with the
+kit's device generators, and every testbench that holds the core simulates its extracted netlist.
+The sequencer is SystemVerilog in `rtl/`, synthesised with Yosys to sky130_fd_sc_hd cells and
+simulated as the kit's transistor netlists. The testbenches in `benches/` are plain ngspice decks,
+and the bit reader in `scripts/` is Tcl.
+
+![Drawn core](doc/core_layout.png)
+
+The drawn core, rendered from the GDS that `make layout` writes (`scripts/layout_png.py` generates
+the picture).
 
 ## Results
 
@@ -92,7 +99,8 @@ the first frame already carries the word and rate that the pins select.
 ## Use
 
 The project needs the tools of the machine image: ngspice, Yosys with `read_slang`, tclsh 8.6 with
-tcltest, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a
+tcltest, Magic, a Python with KLayout's module (`$PYTHON_EXE`, default `python3`), the SKY130 kit
+under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a
 `signoff` run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed stands in `signoff/pending` with its reason.
 
@@ -101,8 +109,16 @@ make tag CORNER=tt      # carrier run: rail, bits at the coil and rate (CORNER=s
 make check              # builds everything, runs the Tcl tests and signoff run on signoff/tag.toml
 ```
 
-`make words CORNER=tt SPEED=500k WORD=11` reads one word from a bench rail. `make layout`,
-`make extract`, `make model` and `make sweep-power` are not built yet and fail with that message.
+`make words CORNER=tt SPEED=500k WORD=11` reads one word from a bench rail. `make layout` draws the
+core into `build/layout/` and renders its picture, and `make extract` extracts it through
+`signoff extract signoff/core.toml` (capacitance only; the tank's wiring resistance is drawn as the
+kit's metal resistors, which the extraction keeps). `make model` and `make sweep-power` are not
+built yet and fail with that message.
+
+`make check` runs two configurations: `signoff/tag.toml` for the whole tag and `signoff/core.toml`
+for the drawn core alone (DRC, LVS, the modulation depth on the extracted core, and a planted fault
+that draws the switch with half its fingers). `signoff/crossings.toml` adds the crossings of the
+ranges as corners for runs outside CI.
 
 The locked corners are tt (1.2 V, 27 C), slow_cold (ss, 0.9 V, 0 C, resistors and capacitors high)
 and fast_hot (ff, 1.6 V, 70 C, low). In the carrier runs the rail is made by the rectifier, so the
@@ -112,4 +128,6 @@ corner's supply does not set it.
 
 - `doc/design_review.rst`: the cases found by the reviews of the plan, with their fixes and runs.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
-- `doc/timing.rst`: CPU time of each testbench, and the carrier run's time-step study.
+- `doc/timing.rst`: CPU time of each testbench, where the carrier run's time goes, and the
+  time-step study.
+- `doc/corners.rst`: each block's shortest testbench at the crossings of the ranges.
