@@ -30,9 +30,8 @@ rslow slow_source slow 1k
 .tran 2n {tstop} uic
 
 .control
-* The core is simulated from its extraction, which names the switch gate xswitch_gate.
-save xtag.xbody.xcore.xswitch_gate
+save xtag.xbody.xcore.xswitch.gate
 run
-wrdata gate.txt v(xtag.xbody.xcore.xswitch_gate)
+wrdata gate.txt v(xtag.xbody.xcore.xswitch.gate)
 .endc
 .end

@@ -296,11 +296,14 @@ Source reached only through a well
 
 Resonance moved by extraction
     With 21.9 um plates the extracted tank resonated at 1014.5 MHz with the bench coil at tt, against
-    1049.8 MHz for the schematic without wire loads. The plates are now 20.75 um, which gives
-    1039.5 MHz extracted.
+    1049.8 MHz for the schematic without wire loads. Plates of 20.75 um give 1039.5 MHz extracted,
+    but the shorter plates wait until the whole tag's testbenches simulate the extracted core,
+    which at present runs about five times slower than the schematic (the modulation testbench
+    took 322 s against 64 s), so the plates stay at 21.9 um.
 
 Modulation depth at slow_cold on the extracted core (open)
-    The extracted core gives 18.5% at slow_cold (17.2% with the clamp in the testbench), against 69%
+    With the 21.9 um plates the extracted core gives -0.25% at slow_cold (72.5% at tt and 80.5% at
+    fast_hot). With the plates retuned to 20.75 um it gives 18.5% at slow_cold (17.2% with the clamp in the testbench), against 69%
     for the schematic before the retune. With the tank at 1.04 GHz at tt, the high-capacitance
     corner moves it to 990 MHz, the rail is only 0.90 V when the switch turns on at 2 us, and the
     switch gets too little gate drive. Not fixed yet. A wider switch or more gate drive are the

@@ -7,8 +7,8 @@ file mkdir $out_dir
 # Switch fingers, 6 um each
 set switch_fingers 8
 
-# Tank plate length, the value retuned after extraction
-set tank_l 20.75
+# Tank plate length
+set tank_l 21.9
 
 # drawing helpers
 # Every coordinate carries a um suffix and Magic stays in internal units, because the kit's

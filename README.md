@@ -19,7 +19,8 @@ The reader sees the word as a change of the tank amplitude.
 
 The circuits are hand-written SPICE in `circuits/`, one block a file. The RF core (tank capacitor,
 rectifier and modulation switch) is drawn by a short Magic Tcl script, `layout/core.tcl`, with the
-kit's device generators, and every testbench that holds the core simulates its extracted netlist.
+kit's device generators. Its own configuration, `signoff/core.toml`, simulates the extracted core;
+the testbenches of the whole tag still simulate its schematic.
 The sequencer is SystemVerilog in `rtl/`, synthesised with Yosys to sky130_fd_sc_hd cells and
 simulated as the kit's transistor netlists. The testbenches in `benches/` are plain ngspice decks,
 and the bit reader in `scripts/` is Tcl.
@@ -34,6 +35,14 @@ the picture).
 All figures below come from one `signoff run` of `signoff/tag.toml` in a clean clone (CI run of
 2026-12-23 on commit d34bee9, schematic netlists with estimated wire loads; nothing is extracted
 yet). Where a row is not met, it stands in `signoff/pending` with its reason.
+
+The core is now drawn. A `signoff run` of `signoff/core.toml` (extracted core) gives DRC and LVS
+clean, the planted half-finger switch caught by LVS, a core area of 146,790 um2, and the
+modulation depth given in `signoff/pending` and the design failures document. The whole tag's
+testbenches still simulate the schematic core: with the extracted core, a CI attempt on commit
+04fc644 read all eight words exactly at tt, but its rail testbench at +10 dBm ran past its
+30-minute limit, so the extracted core waits for the CPU time to be found. The table below is the
+schematic CI run of commit d34bee9.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
