@@ -35,7 +35,7 @@ words: all
 test:
 	tclsh tests/all.tcl
 
-check: all test layout
+check: all test extract
 	signoff run signoff/tag.toml
 	signoff run signoff/core.toml
 
@@ -46,8 +46,10 @@ layout:
 	test -s build/layout/core.gds
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/core_layout.png
 
+# The simulated netlist is Magic's extraction with the parallel fingers merged
 extract: layout
-	signoff extract signoff/core.toml
+	signoff extract -D merged= signoff/core.toml
+	tclsh scripts/merge_fingers.tcl build/extracted/core.spice build/extracted/core_merged.spice
 
 model sweep-power:
 	@echo "make $@: not built yet; it stands in signoff/pending"

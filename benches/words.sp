@@ -30,8 +30,9 @@ rslow slow_source slow 1k
 .tran 2n {tstop} uic
 
 .control
-save xtag.xbody.xcore.xswitch.gate
+* The core is simulated from its extraction, which names the switch gate xswitch_gate.
+save xtag.xbody.xcore.xswitch_gate
 run
-wrdata gate.txt v(xtag.xbody.xcore.xswitch.gate)
+wrdata gate.txt v(xtag.xbody.xcore.xswitch_gate)
 .endc
 .end

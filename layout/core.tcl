@@ -4,11 +4,12 @@
 set out_dir [expr {[info exists env(CORE_OUT)] ? $env(CORE_OUT) : "build/layout"}]
 file mkdir $out_dir
 
-# Switch fingers, 6 um each
+# Switch fingers
 set switch_fingers 8
+set switch_w 12
 
-# Tank plate length
-set tank_l 21.9
+# Tank plate length, the value retuned after extraction
+set tank_l 20.75
 
 # drawing helpers
 # Every coordinate carries a um suffix and Magic stays in internal units, because the kit's
@@ -224,11 +225,11 @@ shape rm4 0.55 [expr {$switch_feed-20}] 5.55 $switch_feed
 
 # Switch on the axis
 set switch_y [expr {$switch_feed-30}]
-set sw [mos xsw nfet_01v8_lvt 6 0.15 $switch_fingers 0 $switch_y ring]
+set sw [mos xsw nfet_01v8_lvt $switch_w 0.15 $switch_fingers 0 $switch_y ring]
 set sw_p [list 0.85 5.55]
 set sw_n [list -5.55 -0.85]
 shape m4 0.85 [expr {$switch_y+1}] 5.55 [expr {$switch_feed-21}]
-shape m4 -5.55 [expr {$switch_y-1}] -0.85 [expr {$switch_feed-21}]
+shape m4 -5.55 [expr {$switch_y-0.45*$switch_w}] -0.85 [expr {$switch_feed-21}]
 shape m4 0.55 [expr {$switch_feed-21}] 5.55 [expr {$switch_feed-20}]
 shape m4 -5.55 [expr {$switch_feed-21}] -0.55 [expr {$switch_feed-20}]
 tap $sw drain $sw_p

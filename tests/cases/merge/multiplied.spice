@@ -1,0 +1,4 @@
+* a finger that already carries a multiplier
+.subckt cell a g vss
+X0 a g vss vss sky130_fd_pr__nfet_01v8 ad=1 as=1 pd=4 ps=4 w=1 l=0.15 m=2
+.ends cell
