@@ -103,6 +103,9 @@ else
   echo "onset_v = $&onset"
   echo "current_1v2_na = $&current_na"
 end
+
+* time points, iterations and CPU time for the simulation-time record
+rusage all
 .endc
 
 .end

@@ -82,6 +82,9 @@ else
 end
 let idle_na = idle*1e9
 echo "idle_na = $&idle_na"
+
+* time points, iterations and CPU time for the simulation-time record
+rusage all
 .endc
 
 .end

@@ -52,6 +52,9 @@ if t_second < 0 or rstexcess > 0 or relapse < 0 or rail_second < 0
   let rail_second = -1
 end
 echo "dip_release_rail_v = $&rail_second"
+
+* time points, iterations and CPU time for the simulation-time record
+rusage all
 .endc
 
 .end

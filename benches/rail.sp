@@ -46,5 +46,8 @@ save rail
 run
 meas tran peak_v max v(rail)
 meas tran min_v min v(rail) from=2u
+
+* time points, iterations and CPU time for the simulation-time record
+rusage all
 .endc
 .end

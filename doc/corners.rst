@@ -87,6 +87,12 @@ Results
      - 74.1 deg
      - 59.5 deg
      - 78.0 deg
+   * - ``mod`` depth at +3 dBm, extracted core with the clamp
+     - at least 20%
+     - 25.0%
+     - 80.1%
+     - 73.3%
+     - 42.7%
    * - ``words`` word 0 at 1 MHz, bit errors
      - 0
      - 1 (missed)
@@ -94,8 +100,9 @@ Results
      - 2 (missed)
      - 3 (missed)
 
-The rate figures come from the rate testbench before it was shortened. The modulation testbench on the extracted core and the rail testbench were not run at the crossings.
-The POR's figures are from its netlist after the fix below. The runs took about 20 minutes of CPU
+The rate figures come from the rate testbench before it was shortened. The modulation testbench ran
+on the extracted core with the 96 um switch (commit 8327758 with the testbench body shared by both
+modulation testbenches). The rail testbench was not run at the crossings. The POR's figures are from its netlist after the fix below. The runs took about 20 minutes of CPU
 time in all.
 
 What the crossings found
@@ -113,4 +120,6 @@ What the crossings found
 - **The bias start-up** misses 1 us with slow devices in the cold at both passives corners and
   rails: 1.016 us at slow_cold_high and 1.020 and 1.177 us at slow_passives_low, against 0.41 us
   at slow_cold. Not mended yet, and open in ``signoff/pending`` under ``crossings``.
-- The clamp's margin and the bit rates hold at every crossing.
+- The clamp's margin, the bit rates and the modulation depth hold at every crossing. The depth is
+  lowest with slow devices and high capacitance (25.0% at slow_cold_high, the same as at slow_cold,
+  since the rail comes from the carrier and not from the corner's supply).

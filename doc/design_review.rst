@@ -92,8 +92,9 @@ Second review
      - ``tag`` and ``words`` bit_errors; bit reader tests ``half-rate`` and ``gate-word3-fast-nominal``
    * - C-only extraction hides the metal resistance in the tank current path, which lowers Q.
      - Serious
-     - The core netlist carries the tank's wiring resistance, counted in squares.
-     - ``tag`` and ``mod`` (the core netlist)
+     - The drawn core has its tank wiring as the kit's metal resistors, which the
+       capacitance-only extraction keeps, and the tag's testbenches simulate that extraction.
+     - ``tag``, ``rail`` and ``mod`` on the extracted core; ``mod`` of ``signoff/core.toml``
    * - The first frame after reset ignored the address and rate pins.
      - Serious
      - Reset leaves the counter in slot 6, so the first edge enters slot 7 and registers the pins.

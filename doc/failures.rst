@@ -296,18 +296,25 @@ Source reached only through a well
 
 Resonance moved by extraction
     With 21.9 um plates the extracted tank resonated at 1014.5 MHz with the bench coil at tt, against
-    1049.8 MHz for the schematic without wire loads. Plates of 20.75 um give 1039.5 MHz extracted,
-    but the shorter plates wait until the whole tag's testbenches simulate the extracted core,
-    which at present runs about five times slower than the schematic (the modulation testbench
-    took 322 s against 64 s), so the plates stay at 21.9 um.
+    1049.8 MHz for the schematic without wire loads. The plates are now 20.75 um, which gives
+    1038.5 MHz on the extracted core with the wider switch (resonance testbench, tt).
 
-Modulation depth at slow_cold on the extracted core (open)
-    With the 21.9 um plates the extracted core gives -0.25% at slow_cold (72.5% at tt and 80.5% at
-    fast_hot). With the plates retuned to 20.75 um it gives 18.5% at slow_cold (17.2% with the clamp in the testbench), against 69%
-    for the schematic before the retune. With the tank at 1.04 GHz at tt, the high-capacitance
-    corner moves it to 990 MHz, the rail is only 0.90 V when the switch turns on at 2 us, and the
-    switch gets too little gate drive. Not fixed yet. A wider switch or more gate drive are the
-    options to try.
+Modulation depth at slow_cold on the extracted core
+    With the plates retuned to 20.75 um and the 48 um switch, the extracted core gave 18.5% at
+    slow_cold (signoff sim of signoff/core.toml, mod). A run with the switch nodes saved showed why.
+    The tank's common mode sits near 0.25 V, so with the 0.86 V rail on its gate the switch had little
+    overdrive and left 0.52 V of the 0.64 V amplitude. The switch is now 96 um (eight 12 um fingers),
+    which gives 26.5% at slow_cold, 88.8% at tt and 84.5% at fast_hot on the extracted core. It adds
+    about 0.1% to the tank capacitance.
+
+Extracted core too slow to simulate
+    Magic writes every finger of a transistor and every unit of a MIM array as a device of its own,
+    so the extracted core held about 210 transistors where the schematic holds 21. The modulation
+    testbench took 126 s against 18 s for the schematic, and the rail testbench at +10 dBm ran past
+    signoff's 30-minute limit in a CI attempt. Fingers with the same model, nets and sizes are now
+    merged into one instance with m copies (``scripts/merge_fingers.tcl``, run by ``make extract``),
+    and signoff simulates that netlist. The modulation testbench then took 22 s at tt and gave the
+    same depth to five digits (72.512%) as Magic's own netlist.
 
 Carrier run
 -----------
@@ -330,6 +337,8 @@ Rail stays low at slow_cold
     0.63 V with 50 ps, the same as the rail testbench, which runs at 50 ps and reached 1.1 V by 4 us.
     Worked from the frequency warp of the trapezoidal rule, a 100 ps step (about ten points a cycle)
     resonates the tank about 3.3% below its true frequency, and with the loaded Q near 11 that
-    detuning alone takes a fifth off the amplitude. At tt the rectifier has room for that, but at slow_cold the tank is already detuned by
-    the high capacitance corner and the devices are near threshold. The carrier run now uses a 50 ps
-    maximum step, where the warp is under 1%.
+    detuning alone takes a fifth off the amplitude. At tt the rectifier has room for that, but at
+    slow_cold the tank is already detuned by the high capacitance corner and the devices are near
+    threshold. At 50 ps the warp is under 1%, and a carrier run at slow_cold read 110101 at the coil,
+    but it took 94 CPU minutes, so the carrier run in CI stays at 100 ps. This is open in
+    ``signoff/pending`` under timestep.

@@ -122,6 +122,24 @@ wall time on 8 cores. That misses the aim of 120 minutes of CPU time by more tha
 a 2-core machine it would exceed CI's 120 minutes. This stands open in ``signoff/pending`` under
 ``cpu_budget``.
 
+The extracted core
+------------------
+
+Magic's netlist of the drawn core holds every finger as a transistor of its own, about 210 in all
+against 21 in the schematic. With it the modulation testbench took 126 s of CPU time at tt against
+18 s for the schematic, and in a CI attempt the rail testbench at +10 dBm ran past signoff's
+30-minute limit. ``make extract`` now merges the fingers that share model, nets and sizes into one
+instance with m copies (``scripts/merge_fingers.tcl``), and the testbenches simulate that netlist.
+The modulation testbench then takes 22 s and gives the same depth as Magic's own netlist to five
+digits (single ``signoff sim`` runs at tt on an idle machine).
+
+With the merged core in, a whole ``signoff run`` of ``signoff/tag.toml`` at commit 8327758 took
+28 minutes of wall time and 7,492 s of user CPU time (125 minutes) on 8 cores, while two other
+simulations ran beside it. The carrier runs took 1253 s (tt), 1164 s (fast_hot) and 1673 s
+(slow_cold, to the 22 us ceiling, since no frame was read) of ngspice analysis time. ``signoff run
+signoff/core.toml`` took 68 s of user CPU time. The earlier figures in this document were taken
+while five to eight other simulations shared the machine, which is most of the difference.
+
 Where the carrier run's time goes
 ---------------------------------
 

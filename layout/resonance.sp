@@ -22,5 +22,8 @@ meas ac tank_ohm max z
 meas ac fres max_at z
 let resonance_mhz = fres/1e6
 print resonance_mhz tank_ohm
+
+* time points, iterations and CPU time for the simulation-time record
+rusage all
 .endc
 .end
