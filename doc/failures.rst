@@ -253,14 +253,83 @@ Simulation time of the logic
     25 ps step, so a carrier run took about 40 minutes. The shift register now shifts on every slot but
     the load and has no reset, which brought the netlist to 562 transistors.
 
-Words misread at the crossings
+Words misread at the crossings (open)
     Word 0 at 1 MHz from the bench rail read with 1, 2 and 3 bit errors at the crossings slow_cold_high,
     slow_passives_low and fast_passives_high (crossings document), with the 2 ns maximum step and
-    ``trtol=1`` that read all eight words exactly at tt. At slow_cold_high a bit was lost in the
-    shift register, and at fast_passives_high the slot counter skipped an edge. The same reads are
-    exact with a 0.5 ns step, and at fast_passives_high a 1 ns step still misread, so the step
-    control of the logic testbenches does not yet resolve the cells at every corner. A 5 ns step
-    misread at tt. Not fixed yet.
+    ``trtol=1`` that read all eight words exactly at tt. A 5 ns step misread at tt.
+
+    We reran the words testbench at fast_passives_high (commit 8327758) with the clock, slot, word,
+    reset and mod nets saved, with the local clocks and latch nodes of the slot 0 flip-flop, and with
+    the ring's phases and the clock buffer. The flip-flops do not go wrong at the clock edge. Each of
+    the eight upsets falls in one accepted step of 0.46 to 0.76 ns, seven of them right after a 2 ns
+    step, and 0.5 to 4 ns before a rising or a falling edge of clk. At both ends of that step clk,
+    the rail, the ring's phases and the local clocks are steady, yet several flip-flops take their D
+    input at once. At 3.014 us, for example, the counter went from slot 7 to slot 1 and the word was
+    loaded 4 ns before clk fell, while the slot 0 flip-flop kept its state. The synchroniser's
+    reset_sync1 also rose between two edges. The flipped nodes then swing about zero from point to
+    point (0.125, -0.051, 0.040 V), as the trapezoidal rule does on a stiff node.
+
+    We think Newton's iteration settles the latches in their other stable state during that step.
+    The kit's cell netlist gives no junction area, so a latch node carries about a femtofarad, and
+    at a step of half a nanosecond its companion conductance is a few microsiemens. That is far
+    below the transistors' own conductance, so the capacitor barely holds the node during the
+    iteration. What moves the solution within the step was not traced, since the oscillator's trip
+    nodes were not saved. A tighter truncation control did not help (table below), which fits, as
+    the wrong state is smooth once it is reached.
+
+    Each control below ran the same case (word 0 at 1 MHz, fast_passives_high). The run with a
+    0.25 ns maximum step serves as the reference. Its mod edges are at 4.634, 7.572, 8.554, 9.532,
+    10.514, 11.492 and 12.474 us (110101 at 1020 kHz), and the flip-flops change only within 0.5 ns
+    after a rising edge of clk.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Step control
+         - Bit errors
+         - Accepted points
+         - User CPU time
+       * - ``trtol=1``, 2 ns (the testbenches now)
+         - 3
+         - 8,098
+         - 107 s
+       * - ``trtol=1 chgtol=1e-16``, 2 ns
+         - 4
+         - 12,973
+         - 161 s
+       * - ``trtol=1 method=gear maxord=2``, 2 ns
+         - 7
+         - 9,194
+         - 137 s
+       * - ``trtol=1 xmu=0.3``, 2 ns
+         - 3
+         - 8,546
+         - 120 s
+       * - ``trtol=1 itl4=5``, 2 ns
+         - 3
+         - 8,098
+         - 98 s
+       * - ``trtol=1``, 0.5 ns
+         - 0
+         - 29,057
+         - 288 s
+       * - ``trtol=1``, 0.25 ns
+         - 0
+         - 56,806
+         - 650 s
+
+    With ``itl4=5`` the run was the same as the present one point for point, so the wrong state is
+    reached within a few iterations. The 0.5 ns step puts every mod edge within 3 ns of the
+    reference, and the crossings runs read exactly with it at slow_cold_high too, but it takes 2.7
+    times the CPU time of the present testbench, while the CI run must shrink (cpu_budget in the
+    pending list). So no control was taken, and the testbenches keep ``trtol=1`` and the 2 ns step.
+    Every run in the table is one run at fast_passives_high. Apart from the earlier 0.5 ns run at
+    slow_cold_high, none of these controls was run at the other crossings or at tt. An earlier single run with ``chgtol=1e-16`` and the
+    default ``trtol`` read exactly at fast_passives_high and was not repeated. Not fixed yet. Two
+    directions are left. The cells can be given the junction areas of their layout, so that each
+    latch node carries the capacitance that holds it in silicon. The step can also be held short
+    for a few nanoseconds ahead of each stage trip, for example from the oscillator's ramp, while
+    the rest of the slot keeps 2 ns.
 
 Drawn core
 ----------
