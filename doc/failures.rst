@@ -324,8 +324,10 @@ Words misread at the crossings (open)
     times the CPU time of the present testbench, while the CI run must shrink (cpu_budget in the
     pending list). So no control was taken, and the testbenches keep ``trtol=1`` and the 2 ns step.
     Every run in the table is one run at fast_passives_high. Apart from the earlier 0.5 ns run at
-    slow_cold_high, none of these controls was run at the other crossings or at tt. An earlier single run with ``chgtol=1e-16`` and the
-    default ``trtol`` read exactly at fast_passives_high and was not repeated. Not fixed yet. Two
+    slow_cold_high, none of these controls was run at the other crossings or at tt. An earlier
+    single run with ``chgtol=1e-16`` and the default ``trtol`` read exactly at fast_passives_high and was not repeated. Estimated wire loads
+    of 3 fF on each of the sequencer's 50 nets made the reads worse, with 5 bit errors at
+    fast_passives_high and 3 at slow_passives_low (one run each, commit 175b99e). Not fixed yet. Two
     directions are left. The cells can be given the junction areas of their layout, so that each
     latch node carries the capacitance that holds it in silicon. The step can also be held short
     for a few nanoseconds ahead of each stage trip, for example from the oscillator's ramp, while
