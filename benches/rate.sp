@@ -34,11 +34,11 @@ set num_threads=1
 save v(clk)
 
 * from a dead rail, every node at 0 V and no operating point
-tran 1n 15.5u uic
+tran 1n 18u uic
 
 * rising edges in the settled windows of each setting
-* Each window holds at least two periods at the edge of its rate row, so a rate that misses the row
-* still prints a figure.
+* Each window holds at least two periods at about 300 kHz (the slow row's floor), so a fast setting
+* that runs at the slow rate still prints a figure for the fast row to judge.
 let half = supply_level / 2
 let stamp = time
 let level = v(clk)
@@ -75,13 +75,19 @@ while i <= last
   let i = i + 1
 end
 
-if fast_edges >= 2 and slow_edges >= 2
+* each rate on its own, so a setting that runs slow or stops still leaves the other's figure
+echo "rate: clock edges, fast $&fast_edges slow $&slow_edges"
+if fast_edges >= 2
   let fast_khz = (fast_edges - 1) / (fast_last - fast_first) / 1e3
+  print fast_khz
+end
+if slow_edges >= 2
   let slow_khz = (slow_edges - 1) / (slow_last - slow_first) / 1e3
+  print slow_khz
+end
+if fast_edges >= 2 and slow_edges >= 2
   let ratio = fast_khz / slow_khz
-  print fast_khz slow_khz ratio
-else
-  echo "rate: too few clock edges, fast $&fast_edges slow $&slow_edges"
+  print ratio
 end
 .endc
 .end

@@ -33,7 +33,7 @@ xs4 mirror_p kick vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.
 * drives about 1 uA into it until the line itself discharges the kick. After a fast ramp the kick
 * holds its charge, so the boost stops on the line's level and not on a time.
 xcr rail kick_ratio sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                                   $ as xcs
-xrelease kick_ratio ratio_gate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78              $ same type as the units, so it releases near the line's final level at every corner
+xrelease kick_ratio ratio_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98              $ same type as the units, and wide enough to release just under the line's final level from ss to ff
 xboost_p boost_gate kick_ratio rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xboost_n boost_gate kick_ratio vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xboost ratio_gate boost_gate rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ about 1 uA at 1.2 V, so the line overshoots little before the release
@@ -43,15 +43,15 @@ xclear_b unit_b kick_ratio vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as
 * ratio reference, strong inversion for matching
 xf1a mid_f bias_p rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ copy of xm3, about 100 nA
 xf1b ratio_gate bias_p mid_f rail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnr ratio_gate ratio_gate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=17.5 ad=0.174 as=0.174 pd=1.78 ps=1.78              $ 2.7 uA/sq, the units' density
+xnr ratio_gate ratio_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=17.5 ad=0.174 as=0.174 pd=1.78 ps=1.78              $ 2.7 uA/sq, the units' density
 
 * starving mirror units, two devices in series each
-* Each unit is two separate 0.6/20 devices, 24 um2 in all, for a threshold spread near 0.95 mV. At
-* 0.42 um and 20 um the kit's bin gives a negative pclm at ss, so no device here is narrower than 0.6 um.
-xua1 mirror_p ratio_gate unit_a vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78             $ regular threshold, whose spread per area is the kit's smallest
-xua2 unit_a ratio_gate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xub1 unit_top ratio_gate unit_b vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xub2 unit_b ratio_gate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* Each unit is two separate 0.6/20 devices, 24 um2 in all. At 0.42 um and 20 um the kit's regular
+* bin gives a negative pclm at ss, so no device here is narrower than 0.6 um.
+xua1 mirror_p ratio_gate unit_a vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78             $ low threshold, so the ratio line's PMOS copy keeps its headroom on a 0.81 V rail at ss and 0 C
+xua2 unit_a ratio_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xub1 unit_top ratio_gate unit_b vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xub2 unit_b ratio_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xsw mirror_p fast unit_top vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                      $ wide, so its drop is negligible; on the drain side, so an idle unit stops at once and trails no subthreshold current
 xfastp fast rate_slow rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfastn fast rate_slow vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

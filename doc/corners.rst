@@ -71,15 +71,15 @@ Results
      - 1.599 V
    * - ``rate`` fast and slow rate
      - 600 to 1400 and 300 to 700 kHz
-     - 832.5 and 417.8 kHz
+     - 861.9 and 433.6 kHz
      - 1018 and 515.5 kHz
-     - 806.3 and 409.7 kHz
+     - 841.4 and 428.3 kHz
      - 1049.9 and 539.9 kHz
    * - ``startup`` settling, 0.5 and 50 us ramps
      - at most 1 us
-     - 1.016 us (missed) and 0
+     - 0.922 us and 0
      - 0.405 us and 0
-     - 1.020 us and 1.177 us (both missed)
+     - 0.861 us and 0
      - 0.887 us and 0
    * - ``clamp`` phase margin
      - at least 45 deg
@@ -94,7 +94,9 @@ Results
      - 2 (missed)
      - 3 (missed)
 
-The rate figures come from the rate testbench before it was shortened. The modulation testbench on the extracted core and the rail testbench were not run at the crossings.
+The rate and startup figures at slow_cold_high and slow_passives_low come from the oscillator with
+lvt units and the rate testbench that stops at 18 us. The other rate figures come from the rate
+testbench before it was shortened. The modulation testbench on the extracted core and the rail testbench were not run at the crossings.
 The POR's figures are from its netlist after the fix below. The runs took about 20 minutes of CPU
 time in all.
 
@@ -110,7 +112,9 @@ What the crossings found
   exactly at slow_cold_high and fast_passives_high with a 0.5 ns step. A 1 ns step still misread at
   fast_passives_high. The logic testbenches need a step control that resolves the cells at every
   corner (design failures document, Sequencer). Open in ``signoff/pending`` under ``crossings``.
-- **The bias start-up** misses 1 us with slow devices in the cold at both passives corners and
-  rails: 1.016 us at slow_cold_high and 1.020 and 1.177 us at slow_passives_low, against 0.41 us
-  at slow_cold. Not mended yet, and open in ``signoff/pending`` under ``crossings``.
+- **The bias start-up** missed 1 us with slow devices in the cold: 1.016 us at slow_cold_high and
+  1.020 and 1.177 us at slow_passives_low, against 0.41 us at slow_cold. The ratio line's reference
+  left its PMOS copy too little headroom, and the boost let go away from the line's final level.
+  With lvt units and reference it gives 0.922 and 0.861 us there (design failures document,
+  Oscillator).
 - The clamp's margin and the bit rates hold at every crossing.

@@ -237,6 +237,32 @@ Rate testbench too slow
     run with a 0.25 ns maximum step. A 2 ns step moved the fast rate by 0.45% and saved little, so
     the 1 ns step stays.
 
+Rate testbench silent when the fast setting runs slow
+    With the switched unit left out of a copy (the planted fault mirror_unit_dropped), the rate
+    testbench printed nothing at slow_cold. The fast window from 11.5 to 15.5 us held one clock edge
+    at 327.5 kHz, and neither rate was printed when one window had too few edges. Each rate is now
+    printed on its own, and the run stops at 18 us, so the fast window holds two periods near
+    300 kHz. The faulty copy of the present oscillator reads 451.9 kHz at tt and 337.9 kHz at
+    slow_cold (674.9 kHz at fast_hot, inside the row). A run at slow_cold costs about 33 s of CPU
+    time instead of 28 s.
+
+Bias start-up slow at the crossings
+    bias_startup gave 1.177 us at slow_passives_low on a 50 us ramp, and 1.016 us (slow_cold_high)
+    and 1.020 us (slow_passives_low) on 0.5 us ramps. On the slow ramp nothing started late. The
+    regular-threshold reference of the ratio line sat at 0.719 V on a 0.81 V rail and 0.735 V at
+    0.9 V, so its PMOS copy had only 0.09 to 0.17 V and the stage current still rose by 16% over the
+    last tenth of the ramp. Low resistance raises the multiplier current, and the reference's gate
+    voltage with it. On the fast ramps the boost let go away from the final level (at 0.71 V against
+    0.735 V at slow_passives_low, and with an overshoot to 0.81 V at slow_cold_high), and the line
+    then moved on about 100 nA. The reference, the units and the boost's release device are now lvt,
+    which puts the line near 0.63 V at slow_passives_low. With the release device at 0.6 um the
+    line overshot at slow_cold (1.003 us), so it is 1.2 um wide. bias_startup now gives 0.753,
+    0.328 and 0.590 us at tt, slow_cold and fast_hot on 0.5 us ramps, 0.922 us at slow_cold_high and
+    0.861 us at slow_passives_low, and 0 on every 50 us ramp.
+    The rates rose by 3 to 6% (902 and 452 kHz at tt, 1331 and 683 kHz at fast_hot), and over
+    30 samples at tt the ratio spans 1.945 to 2.048 with a mean of 1.993 and a sigma of 1.33%,
+    against 0.96% with regular-threshold units.
+
 Sequencer
 ---------
 
