@@ -173,8 +173,9 @@ the carrier run timed.
      - Serious
      - Each unit is two 0.6/20 devices in series, and the stage mirror diode is four stage
        sources, two by two, whose common offset was the largest share of the spread. The trim
-       resistor centres the ratio at 2.001 at tt. Over the 30 samples the ratio spans 1.964 to
-       2.037 with a mean of 2.0024.
+       resistor centres the ratio at 2.001 at tt. The units and the line's reference later moved
+       to lvt for the start-up at the slow crossings, and over the 30 samples the ratio then spans
+       1.945 to 2.048 with a mean of 1.993 (design failures document, Oscillator).
      - ``rate`` rate_ratio, 30 samples
    * - A carrier run costs about 35 CPU minutes, almost all of it in the standard cells.
      - Serious
