@@ -63,8 +63,8 @@ xfollow kick rail gate vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.3
 * compensation
 * The Miller capacitor slows the turn-on and turn-off by its charge on sub-uA currents, so it is
 * only as large as a 45 degree margin needs with some room.
-* about 17 fF
-xmiller trip gate sky130_fd_pr__cap_mim_m3_1 w=7 l=1
+* about 28 fF, for 47 deg at tt with the rectifier's store and output resistance as the load
+xmiller trip gate sky130_fd_pr__cap_mim_m3_1 w=12 l=1
 * The rail-to-gate capacitor is kept small. It pushes the gate in phase with the rail and costs
 * margin, and the kick path catches a fast rail edge.
 xedge rail gate sky130_fd_pr__cap_mim_m3_1 w=2 l=1.25

@@ -200,10 +200,11 @@ the carrier run timed.
      - ``power`` (load_power)
    * - The clamp bench's rectifier stand-in is an ideal 150 pF.
      - Minor
-     - Not changed yet. A testbench with the kit's store and the rectifier's output resistance was
-       built with the clamp repair below, and lowered the margin of the present clamp to 40.3 deg
-       at tt.
-     - Open, listed in ``signoff/pending`` (``clamp_bench_load``)
+     - The testbench now feeds the clamp through 1.6 kohm, the rectifier's output resistance near
+       10 uA (from runs of the core alone), into the rectifier's own store of ten 100/20 MOS
+       capacitors. That lowered the margin to 40.9 deg at tt, and a Miller capacitor of about
+       28 fF instead of 16 fF brings it back to 47.2 deg (design failures document, Clamp).
+     - ``clamp`` (clamp_stability at every corner, and at the crossings outside CI)
    * - The rectifier leaves out the deep n-well to substrate diode.
      - Minor
      - Still left out: the kit's well diode models fail in ngspice (design failures document,

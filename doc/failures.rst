@@ -96,12 +96,68 @@ Kick path fades over the modulation slots
     climbs over about 26 us, so a run longer than the 9.5 us testbench would show how much of the
     58 mV slow_cold margin lasts.
 
+Margin on the rectifier's store
+    The clamp testbench fed the clamp from a 1 kohm Norton source on an ideal 150 pF. With the
+    rectifier's own store (ten 100/20 MOS capacitors) and its output resistance near 10 uA
+    (1.6 kohm, worked from runs of the core alone) the margin at 10 uA fell from 55.7 to 40.9 deg at
+    tt. The source resistance puts the rail's pole near 0.7 MHz, below the loop's 1.3 MHz crossover.
+    The Miller capacitor was widened from 7 to 12 um (about 16 to 28 fF). Widths of 10, 14 and
+    18 um gave 44.9, 49.3 and 53.1 deg at tt. Removing or doubling the rail-to-gate capacitor moved
+    the margin by under 0.5 deg, and a shorter comparator limit device (9 instead of 14 um) lowered
+    it to 41.3 deg and raised the onset to 1.31 V.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Run
+         - Corner
+         - 7 um Miller capacitor
+         - 12 um Miller capacitor
+       * - ``clamp`` margin
+         - tt, slow_cold, fast_hot
+         - 40.9, 49.7, 71.0 deg
+         - 47.2, 58.9, 73.9 deg
+       * - ``clamp`` margin (crossings)
+         - slow_cold_high, fast_hot_low, slow_passives_low, fast_passives_high
+         -
+         - 58.9, 73.9, 51.8, 75.7 deg
+       * - ``rail`` peak at +10 dBm
+         - tt, slow_cold, fast_hot
+         - 1.5335, 1.5268, 1.2923 V
+         - 1.5458, 1.5132, 1.3025 V
+       * - ``rail`` lowest rail at +10 dBm
+         - fast_hot
+         - 0.9324 V
+         - 0.9184 V
+       * - ``rail`` lowest rail at 0 dBm
+         - tt
+         - 0.9937 V
+         - 0.9976 V
+       * - ``power`` load power
+         - tt
+         - 2.2765 uW
+         - 2.2760 uW
+       * - Turn-off on a +3 dBm stand-in
+         - tt, slow_cold, fast_hot
+         - 55, 99, 69 ns
+         - 73, 132, 92 ns
+
+    The figures with the 7 um capacitor at +10 and 0 dBm and for power are from commit 8327758,
+    except the lowest rail at fast_hot, which comes from the same clamp at commit 175b99e. No row
+    judges the lowest rail at +10 dBm, but with the wider capacitor it is 14 mV lower at fast_hot
+    and only 18 mV above 0.9 V. The turn-off stand-in feeds 0.7 mA into the store and a 1.4 uA
+    load and cuts it within 1 ns, and the time runs until the shunt falls under 10 uA. It is a
+    scratch deck and not the one behind the 46 and 133 ns below. The larger capacitor slows the
+    turn-off by about a third, which costs 12 mV (tt) and 18 mV (slow_cold) more droop over the
+    0.5 us after the cut.
+
 Slow turn-off (open)
     After the rectifier stops, the first clamp took 39 ns at tt and 132 ns at slow_cold to turn off,
     against 20 ns, because the comparator output is pulled up only by its 0.3 uA reference through
     the Miller capacitor. With the switch held on for 8 us this drains about 70 mV at tt and 158 mV
     at slow_cold from the store. The present clamp takes 46 ns at tt and 133 ns at slow_cold on a
-    +3 dBm stand-in, because its Miller capacitor and gate node are larger. Not fixed.
+    +3 dBm stand-in, because its Miller capacitor and gate node are larger. The wider Miller
+    capacitor for the rectifier's store (above) makes it about a third slower again. Not fixed.
 
 Shunt on the rectifier output (not taken in yet)
     To keep the rectifier output within 1.8 V, the shunt was moved ahead of the store isolation
