@@ -84,7 +84,9 @@ while k < 4
     end
   else
     let measured = measured + 1
+    * cph unwraps the phase, so the margin is folded into plus or minus 180 deg
     let margin = 180 + crossphase
+    let margin = margin - 360*floor((margin + 180)/360)
     echo "clamp: margin $&margin deg at $&target A"
     if margin < worst
       let worst = margin

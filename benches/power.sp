@@ -47,5 +47,8 @@ if frame_start > 0 and frame_end > frame_start
 else
   echo "power: no whole frame to average"
 end
+
+* time points, iterations and CPU time for the simulation-time record
+rusage all
 .endc
 .end

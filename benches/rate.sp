@@ -89,5 +89,8 @@ if fast_edges >= 2 and slow_edges >= 2
   let ratio = fast_khz / slow_khz
   print ratio
 end
+
+* time points, iterations and CPU time for the simulation-time record
+rusage all
 .endc
 .end

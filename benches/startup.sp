@@ -96,5 +96,8 @@ if $failed = 0
   let settle_us = $worst
   print settle_us
 end
+
+* time points, iterations and CPU time for the simulation-time record
+rusage all
 .endc
 .end

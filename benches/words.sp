@@ -34,5 +34,8 @@ rslow slow_source slow 1k
 save xtag.xbody.xcore.xswitch_gate
 run
 wrdata gate.txt v(xtag.xbody.xcore.xswitch_gate)
+
+* time points, iterations and CPU time for the simulation-time record
+rusage all
 .endc
 .end

@@ -81,12 +81,12 @@ Results
      - 0.405 us and 0
      - 0.861 us and 0
      - 0.887 us and 0
-   * - ``clamp`` phase margin
+   * - ``clamp`` phase margin, on the rectifier's store
      - at least 45 deg
-     - 66.5 deg
-     - 74.1 deg
-     - 59.5 deg
-     - 78.0 deg
+     - 58.9 deg
+     - 73.9 deg
+     - 51.8 deg
+     - 75.7 deg
    * - ``mod`` depth at +3 dBm, extracted core with the clamp
      - at least 20%
      - 25.0%
@@ -100,7 +100,8 @@ Results
      - 2 (missed)
      - 3 (missed)
 
-The rate and startup figures at slow_cold_high and slow_passives_low come from the oscillator with
+The clamp figures come from its testbench with the rectifier's store and output resistance as the
+load and the Miller capacitor widened to about 28 fF. The rate and startup figures at slow_cold_high and slow_passives_low come from the oscillator with
 lvt units and the rate testbench that stops at 18 us. The other rate figures come from the rate
 testbench before it was shortened. The modulation testbench ran on the extracted core with the
 96 um switch (commit 8327758 with the testbench body shared by both modulation testbenches). The

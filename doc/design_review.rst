@@ -37,8 +37,10 @@ First review
    * - After each switch-on edge the shunt stayed on and drained the store.
      - Serious
      - A gain stage that drives the shunt gate both ways, and the clamp counted in the droop
-       budget. The aim was a turn-off within 20 ns. Measured, the present clamp takes 46 ns at tt
-       and 133 ns at slow_cold (design failures document, Clamp), so this case is still open.
+       budget. The aim was a turn-off within 20 ns. Measured, the clamp took 46 ns at tt and
+       133 ns at slow_cold, and the wider Miller capacitor that keeps its margin on the
+       rectifier's store slowed it by about a third (design failures document, Clamp), so this
+       case is still open.
      - ``rail`` min_v; ``tag`` rail_settled_min at fast_hot; open in ``signoff/pending``
        (``clamp_turn_off``)
    * - The bias line took 3 us to charge from 100 nA.
@@ -253,8 +255,10 @@ on the new node.
        folding it, so a crossing at +169 deg would print 349 deg and pass.
      - Serious
      - Fold the phase into plus or minus 180 deg, and give the testbench the rectifier's output
-       resistance, the isolation device and the kit's store. Built with the repair.
-     - ``clamp`` (not in the design yet)
+       resistance, the isolation device and the kit's store. The fold and the load (output
+       resistance and store) are now in the clamp testbench; the isolation device comes with the
+       repair.
+     - ``clamp`` at every corner
    * - The rectifier output carries 0.05 to 0.19 V of carrier ripple into the sense, and the
        clamp sinks up to 1.9 mA below its onset during a start at fast_hot and +10 dBm.
      - Moderate
