@@ -65,62 +65,68 @@ runs at 890 kHz in the carrier run against 914 kHz before, so its frame ends 0.9
 CPU time of each testbench
 --------------------------
 
-One whole ``signoff run`` makes the runs below. The CPU time a run is from single ``signoff sim``
-runs at tt on this machine while it ran three to eight other simulations, so the figures are
-only good to about a factor of 1.5.
+The table gives the run time of every testbench run in one ``.ci/run`` on a clean clone of commit
+653dae8 on 8 cores, read from the ``rusage`` line at the end of each run's log (ngspice's elapsed
+time of the run, which equals its CPU time to within the load: nine simulations shared eight
+cores, since a 25 ps carrier run ran beside CI).
 
 .. list-table::
    :header-rows: 1
 
    * - Testbench
      - Runs
-     - CPU a run
-     - CPU in all
-   * - ``tag``
+     - Time a run
+     - Time in all
+   * - ``tag`` (carrier run, 100 ps)
      - 3
-     - 42 to 70 min
-     - about 165 min
+     - 1158 s (fast_hot), 1327 s (tt), 1612 s (slow_cold, to the 22 us ceiling)
+     - 4098 s
    * - ``rail``
      - 4
-     - 14.5 min
-     - about 58 min
+     - 337 to 402 s
+     - 1470 s
    * - ``words``
      - 8
-     - 3.2 min (1 MHz) to 4.7 min (500 kHz)
-     - about 32 min
+     - 115 to 216 s (the 500 kHz reads take longest)
+     - 1371 s
    * - ``rate``
-     - 36 (30 samples at tt, 3 corners and 3 at a 0.9 V rail)
-     - about 28 s (42 s before the testbench was shortened)
-     - about 17 min
-   * - ``power``
-     - 1
-     - 3.7 min
-     - 3.7 min
-   * - ``mod``
-     - 3
-     - 53 s
-     - 2.7 min
+     - 36 (30 samples at tt, 3 corners, 3 at a 0.9 V rail)
+     - 18 to 25 s
+     - 746 s
    * - ``startup``
      - 6 (each runs trap and gear)
-     - 15 s at the 0.5 us ramp
-     - about 3 min
+     - 6 to 57 s
+     - 174 s
+   * - ``power``
+     - 1
+     - 146 s
+     - 146 s
    * - ``por``
-     - 9
-     - 7 to 22 s
-     - about 2 min
+     - 13
+     - 2 to 17 s
+     - 84 s
+   * - ``mod``
+     - 3
+     - 23 to 24 s
+     - 72 s
    * - ``por_dip``
      - 3
-     - 7 to 10 s
-     - 0.5 min
+     - 5 s
+     - 15 s
    * - ``clamp``
      - 3
-     - 6 s
-     - 0.3 min
+     - 1 to 5 s
+     - 9 s
+   * - the planted fault (``rate`` at three corners)
+     - 3
+     - 
+     - 17 s (signoff's figure for the check)
 
-The CI run of commit d34bee9 took 18,694 s of user CPU time in all (312 minutes) and 3861 s of
-wall time on 8 cores. That misses the aim of 120 minutes of CPU time by more than two times, and on
-a 2-core machine it would exceed CI's 120 minutes. This stands open in ``signoff/pending`` under
-``cpu_budget``.
+In all, ``.ci/run`` took 1681 s of wall time and 7556 s of user CPU time (126 minutes), which
+includes Yosys, Magic, the extraction and ``signoff/core.toml`` (its checks took 64 s). That is
+still over the aim of 120 minutes, and stands open in ``signoff/pending`` under ``cpu_budget``.
+The carrier runs are half of it, and the slow_cold carrier run alone, which reads no frame and so
+runs to its ceiling, a fifth.
 
 The extracted core
 ------------------
@@ -263,6 +269,39 @@ needs about as many accepted points as at 100 ps and rejects more. All runs at t
      - 1.2908 V
      - 110101 (892.1 kHz)
      - 3283 s
+
+With the extracted core (commit 8327758, before the oscillator moved to lvt units) the step
+matters more. Two carrier runs at tt, each made by ``signoff sim``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - rail_min_v
+     - rail_max_v
+     - Rail at 2 us
+     - Bits (rate)
+     - Accepted points
+     - CPU
+   * - 50 ps
+     - 1.1954 V
+     - 1.3513 V
+     - 1.2729 V
+     - 110101 (889.7 kHz)
+     - 271,508
+     - 2402 s
+   * - 100 ps
+     - 1.1734 V
+     - 1.2307 V
+     - 1.2202 V
+     - 110101 (879.6 kHz)
+     - 143,592
+     - 1253 s
+
+At 100 ps the highest rail reads 120 mV low and the lowest 22 mV low. The 50 ps run was made while
+a whole ``signoff run`` shared the machine, so its CPU time is high by up to about 1.5 times; the
+100 ps run was part of such a run. A 25 ps run for the same comparison was started but had not
+finished when this was written.
 
 The bits are the same at every step that finished. Against the 50 ps run, the 100 ps run gives the
 lowest rail within 4.1 mV and the rail at 2 us within 2.5 mV, but it reads the highest rail 32 mV

@@ -31,7 +31,54 @@ the picture).
 
 ## Results
 
-@RESULTS@
+All figures below come from one `.ci/run` on a clean clone of commit 653dae8 (both
+configurations, 2026-12-23). The RF core is simulated from its extraction, with the parallel
+fingers merged, in every testbench that holds it: the carrier run and the rail, words, power and
+modulation testbenches (E in the table). Every other block is its schematic (S). signoff's own
+table calls every figure of `signoff/tag.toml` schematic, because that configuration is of kind
+models. Where a row is not met, it stands in `signoff/pending` with its reason.
+
+| Row | Limit | Netlist | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|---|
+| Carrier run: word 110101 at the coil (bit errors) | 0 | E | 0 | no figure (no frame) | 0 | open (slow_cold) |
+| Carrier run: lowest rail from 2 us | at least 0.9 V | E | 1.175 V | no figure (0.057 V at 2 us) | 1.004 V | open (slow_cold) |
+| Carrier run: highest rail from 2 us | at most 1.6 V | E | 1.230 V | no figure (0.498 V at 22 us) | 1.195 V | open (slow_cold) |
+| Carrier run: bit rate | | E | 908.3 kHz | | 1131 kHz | |
+| Rail peak at +10 dBm | at most 1.6 V | E | 1.546 V | 1.513 V | 1.303 V | met |
+| Rail at 0 dBm from 2 us (stretch) | at least 0.9 V | E | 0.997 V | | | met |
+| Words from the bench rail, 4 words at 2 rates | 0 errors | E | 0 in all 8 reads | | | met |
+| Fast rate | 600 to 1400 kHz | S | 902.1 kHz | 666.3 kHz | 1331.7 kHz | met |
+| Slow rate | 300 to 700 kHz | S | 451.9 kHz | 337.7 kHz | 683.6 kHz | met |
+| Rate ratio, 30 mismatch samples | 1.9 to 2.1 | S | 1.944 to 2.047 (mean 1.994) | | | met |
+| Load power at 1.2 V, 1 MHz | at most 6 uW (stretch 3 uW) | E | 2.31 uW | | | met |
+| Modulation depth at +3 dBm, core with the clamp | at least 20% | E | 83.9% | 24.6% | 79.8% | met |
+| Modulation depth, extracted core alone (`signoff/core.toml`) | at least 20% | E | 88.8% | 26.5% | 84.5% | met |
+| Reset release after 90% of the rail, 0.5 us ramp | at most 1 us | S | 0.37 us | 0.83 us | 0.19 us | met |
+| Bias start-up, 0.5 us and 50 us ramps | at most 1 us | S | 0.75 us, 0 | 0.33 us, 0 | 0.59 us, 0 | met |
+| Clamp phase margin, on the rectifier's store | at least 45 deg | S | 47.2 deg | 58.9 deg | 73.9 deg | met |
+| Rail at reset release, 0.5, 5 and 50 us ramps (own row) | at least 0.6 V | S | 0.72 V or more | 0.74 V or more | 0.71 V or more | met |
+| Rail at reset release after a dip to 0.3 V (own row) | at least 0.6 V | S | 1.20 V | 0.90 V | 1.60 V | met |
+| Rail at reset release, 50 us ramp to 0.9 V (own row) | at least 0.6 V | S | | | 0.70 V | met |
+| Fast and slow rate from a 0.9 V rail (own rows) | 600 to 1400 and 300 to 700 kHz | S | 812.0 and 407.6 kHz | 666.3 and 337.7 kHz | 1066.8 and 541.1 kHz | met |
+| Model against transistors | at most 50 mV | | | | | not built yet |
+| Logic testbench, reset test, flow | | | | | | not built yet |
+
+The drawn core passes DRC and LVS, its area is 145,770 um2, and both planted faults are caught: the
+switch drawn with half its fingers (LVS) and the oscillator with one mirror unit dropped (the fast
+rate at tt and slow_cold). `signoff/core.toml` ends SIGNOFF PASS and `signoff/tag.toml` SIGNOFF
+OPEN.
+
+At slow_cold the carrier run reads no frame. Its 100 ps step warps the tank's resonance about 3.3%
+low, and at tt the same step reads the highest rail 120 mV under a 50 ps run (simulation-time
+document). Finer steps give figures at slow_cold, but the start is still too slow there: the rail
+reaches 0.86 V at 2 us in the modulation testbench at 25 ps. Both stand in `signoff/pending`.
+The lowest rail at +10 dBm is 0.919 V at fast_hot, after the switch has been on for the longest run
+of the word. The clamp's onset is 1.268 V at tt, 1.288 V at slow_cold and 1.066 V at fast_hot.
+Over the 30 mismatch samples the fast rate spans 646 to 1134 kHz and the slow rate 326 to 566 kHz,
+inside their rows. The crossings of the ranges are recorded in the crossings document.
+
+The CI run took 1681 s of wall time and 7556 s (126 minutes) of user CPU time on 8 cores, against
+an aim of 120 minutes of CPU time. The simulation-time document gives the time of each testbench.
 
 ## Ports
 
