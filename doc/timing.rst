@@ -283,6 +283,13 @@ matters more. Two carrier runs at tt, each made by ``signoff sim``:
      - Bits (rate)
      - Accepted points
      - CPU
+   * - 25 ps
+     - 1.1917 V
+     - 1.3633 V
+     - 1.2729 V
+     - 110101 (888.3 kHz)
+     - not printed
+     - 4112 s
    * - 50 ps
      - 1.1954 V
      - 1.3513 V
@@ -298,10 +305,12 @@ matters more. Two carrier runs at tt, each made by ``signoff sim``:
      - 143,592
      - 1253 s
 
-At 100 ps the highest rail reads 120 mV low and the lowest 22 mV low. The 50 ps run was made while
-a whole ``signoff run`` shared the machine, so its CPU time is high by up to about 1.5 times; the
-100 ps run was part of such a run. A 25 ps run for the same comparison was started but had not
-finished when this was written.
+Against the 25 ps run, 50 ps reads the lowest rail 3.7 mV high and the rail at 2 us the same, but
+the highest rail 12 mV low, so even 50 ps misses the rule's 5 mV. At 100 ps the highest rail reads
+133 mV low, the lowest 18 mV high and the rail at 2 us 53 mV low. The 25 and 50 ps runs were made
+while a whole ``signoff run`` shared the machine, so their CPU times are high by up to about 1.5
+times. The 100 ps run was part of such a run. By the rule the carrier run needs 25 ps or close to
+it, which costs about three times the CPU time of the 100 ps step that CI uses.
 
 The bits are the same at every step that finished. Against the 50 ps run, the 100 ps run gives the
 lowest rail within 4.1 mV and the rail at 2 us within 2.5 mV, but it reads the highest rail 32 mV
