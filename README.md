@@ -69,7 +69,7 @@ rate at tt and slow_cold). `signoff/core.toml` ends SIGNOFF PASS and `signoff/ta
 OPEN.
 
 At slow_cold the carrier run reads no frame. Its 100 ps step warps the tank's resonance about 3.3%
-low, and at tt the same step reads the highest rail 120 mV under a 50 ps run (simulation-time
+low, and at tt the same step reads the highest rail 133 mV under a 25 ps run (simulation-time
 document). Finer steps give figures at slow_cold, but the start is still too slow there: the rail
 reaches 0.86 V at 2 us in the modulation testbench at 25 ps. Both stand in `signoff/pending`.
 The lowest rail at +10 dBm is 0.919 V at fast_hot, after the switch has been on for the longest run
