@@ -37,7 +37,9 @@ Well diode model fails in ngspice
     left out of the netlist.
 
 Modulation switch too narrow
-    At 24 um the slow_cold depth was 21.5%. At 48 um it is 75%.
+    At 24 um the slow_cold depth was 21.5% on the schematic. At 48 um it was 75% there, and the
+    extracted core later needed 96 um (Drawn core, Modulation depth at slow_cold on the extracted
+    core).
 
 Clamp
 -----
