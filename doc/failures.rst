@@ -161,6 +161,78 @@ Slow turn-off (open)
     +3 dBm stand-in, because its Miller capacitor and gate node are larger. The wider Miller
     capacitor for the rectifier's store (above) makes it about a third slower again. Not fixed.
 
+    On the turn-off stand-in the trip node does not rise after the cut. It falls with the rail, so
+    the pull-up stays on and the gate comes down on the small balance between pull-up and
+    pull-down. The pull-up's gate (20 by 0.5 um, about 90 fF) ties the trip node to the rail, and
+    with the rail falling at about 4 mV/ns it needs nearly 0.4 uA just to hold its place against
+    the rail, more than the comparator's 0.3 uA reference. The comparator gives little more as the
+    rail falls, since its input is in weak inversion and the tap falls by only half the rail's step.
+
+    We tried six changes, all on the stand-in and the clamp testbench.
+
+    1. A second pull-down on the gate (0.84/2 lvt, gate on the trip node) in series with a device
+       switched by the shunt gate, so that it is off during a turn-on. It slowed the turn-off to
+       112, 202 and 158 ns (tt, slow_cold, fast_hot). The pull-up carries the extra current, so the
+       trip node sits lower and has further to go.
+    2. A pull-up on the trip node copied from the shunt gate through a PMOS mirror. The input must
+       sink that current too, so the clamp held 0.7 mA only at 1.58 V, and the loop had no unity-gain
+       crossing to measure.
+    3. A rail-to-gate capacitor of 10 by 10 um. It adds to the gate's load, so the turn-off took 97,
+       181 and 114 ns, and the margin at tt fell to 34.0 deg.
+    4. A capacitor from the trip node to vss (7 by 7 um, about 0.1 pF), with its lower plate
+       switched to vss by a 0.42/0.5 lvt device on the shunt gate. While the shunt is on it holds the
+       trip node against the falling rail, so the pull-up turns off. The switch leaves the capacitor
+       floating below the onset, because a plain capacitor there once locked the start at 0.7 to
+       0.8 V (Peak at +10 dBm after the last switch-off edge, attempt 1). Alone it gave 51.4, 81.8
+       and 58.4 ns with 58.2, 67.1 and 62.8 deg. The margin it adds at tt and slow_cold let the
+       Miller capacitor go down to 6 um and the pull-down to 6 um length, which gives 36.2, 55.8
+       and 40.2 ns with 54.5, 62.0 and 55.5 deg. That is the best trade-off found. Switching the
+       capacitor on the tap instead of the shunt gate changed little, and a 10 by 10 um capacitor
+       (switched on the tap, same Miller capacitor and pull-down) gave 32.0, 51.4 and 32.9 ns but
+       only 40.7 to 41.4 deg, worst at 1 and 3.1 mA.
+    5. The capacitor of attempt 4 with a comparator three times wider in its input and reference.
+       The onset fell to 1.207 V at tt, the current at 1.2 V rose to 686 nA and the margin at tt fell
+       to 39.5 deg, for 52, 98 and 54 ns.
+    6. A second comparator on the tap, enabled by the shunt gate and sized to pull the gate down
+       hard once the rail had fallen some 30 mV. At fast_hot it fired while the clamp held the rail
+       (margin -112 deg at 100 uA), at tt it never fired (88 ns), and its input's gate on the tap
+       cost 13 deg at tt. A threshold set by the ratio of two branches does not hold over the
+       corners.
+
+    None reaches 20 ns. The rail falls by only 60 to 65 mV in the first 20 ns, the shunt gate must
+    fall by about 0.25 V, and the comparator's slew is tied to its bandwidth by its weak-inversion
+    input, so a closed-loop turn-off this fast needs a turn-off path that is not linear in the rail.
+    No change is in the design. The rail and power testbenches and a slow dead-rail start at
+    slow_cold were not run on attempt 4, and the last of these is the first check it needs.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Run
+         - Corner
+         - Present clamp
+         - Attempt 4
+       * - Turn-off on a +3 dBm stand-in
+         - tt, slow_cold, fast_hot
+         - 73.2, 132.0, 92.3 ns
+         - 36.2, 55.8, 40.2 ns
+       * - ``clamp`` margin
+         - tt, slow_cold, fast_hot
+         - 47.2, 58.9, 73.9 deg
+         - 54.5, 62.0, 55.5 deg
+       * - ``clamp`` margin (crossings)
+         - slow_cold_high, fast_hot_low, slow_passives_low, fast_passives_high
+         - 58.9, 73.9, 51.8, 75.7 deg
+         - 62.0, 55.5, 62.7, 55.7 deg
+       * - ``clamp`` onset
+         - tt, slow_cold, fast_hot
+         - 1.268, 1.288, 1.067 V
+         - 1.268, 1.288, 1.073 V
+       * - ``clamp`` current at 1.2 V
+         - tt
+         - 254.8 nA
+         - 255.1 nA
+
 Shunt on the rectifier output (not taken in yet)
     To keep the rectifier output within 1.8 V, the shunt was moved ahead of the store isolation
     device, with the sense left on the rail. At +10 dBm and tt the output then reached 1.883 V 22 ns
