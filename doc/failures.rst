@@ -202,8 +202,13 @@ Slow turn-off (open)
     None reaches 20 ns. The rail falls by only 60 to 65 mV in the first 20 ns, the shunt gate must
     fall by about 0.25 V, and the comparator's slew is tied to its bandwidth by its weak-inversion
     input, so a closed-loop turn-off this fast needs a turn-off path that is not linear in the rail.
-    No change is in the design. The rail and power testbenches and a slow dead-rail start at
-    slow_cold were not run on attempt 4, and the last of these is the first check it needs.
+    No change is in the design. Attempt 4 (with the 6 um Miller capacitor and pull-down) then
+    failed its first start check. In the modulation testbench, which starts from a dead rail at
+    +3 dBm, the rail stood at 0.714 V at tt and 0.672 V at slow_cold when the switch turned on at
+    2 us, against 1.273 and 0.857 V with the present clamp, and the depth fell to -1.7% and
+    -1.2%. During the start the rail-to-gate capacitor and the kick path lift the shunt gate enough
+    to close the switch, the capacitor then anchors the trip node and the clamp holds the rail
+    down. The rail and power testbenches were stopped unfinished once this was seen.
 
     .. list-table::
        :header-rows: 1
