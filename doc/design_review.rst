@@ -187,7 +187,8 @@ the carrier run timed.
        of the time, so the cells cost by their number, not by extra iterations. Device bypass saved
        14% but moved the lowest rail of the rail testbench by 26 mV, a looser ``reltol`` moved the
        rail by 10 mV and saved nothing, and a filtered logic supply saved 5%; none was kept
-       (simulation-time document).
+       (simulation-time document). With the extracted core's fingers merged, a whole CI run took
+       126 CPU minutes, the three carrier runs 68 of them, still over the aim of 120.
      - CPU times in the simulation-time document; open in ``signoff/pending``
        (``cpu_budget``)
    * - A1 and A2 were decoded into four word-line flip-flops straight from the pins, so a pin edge
