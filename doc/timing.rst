@@ -125,6 +125,8 @@ cores, since a 25 ps carrier run ran beside CI).
 In all, ``.ci/run`` took 1681 s of wall time and 7556 s of user CPU time (126 minutes), which
 includes Yosys, Magic, the extraction and ``signoff/core.toml`` (its checks took 64 s). That is
 still over the aim of 120 minutes, and stands open in ``signoff/pending`` under ``cpu_budget``.
+A second ``.ci/run`` of commit eca3751, whose circuits and testbenches are those of 653dae8, took
+1447 s of wall time and 7236 s of user CPU time (120.6 minutes) with nothing else running.
 The carrier runs are half of it, and the slow_cold carrier run alone, which reads no frame and so
 runs to its ceiling, a fifth.
 
