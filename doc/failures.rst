@@ -537,7 +537,7 @@ Modulation depth at slow_cold on the extracted core
     The tank's common mode sits near 0.25 V, so with the 0.86 V rail on its gate the switch had little
     overdrive and left 0.52 V of the 0.64 V amplitude. The switch is now 96 um (eight 12 um fingers),
     which gives 26.5% at slow_cold, 88.8% at tt and 84.5% at fast_hot on the extracted core. It adds
-    about 0.1% to the tank capacitance.
+    about 0.2% to the tank capacitance (1039.5 against 1038.5 MHz).
 
 Extracted core too slow to simulate
     Magic writes every finger of a transistor and every unit of a MIM array as a device of its own,

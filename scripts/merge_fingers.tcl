@@ -59,10 +59,14 @@ proc merge {in_path out_path} {
     set order {}
     set placeholder 0
     set in_subckt 0
+    set subckt 0
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} { set in_subckt 1 }
+        if {$first eq ".subckt"} {
+            set in_subckt 1
+            incr subckt
+        }
         if {$first eq ".ends"} { set in_subckt 0 }
         if {!$in_subckt || ![string match "x*" $first]} {
             lappend out $line
@@ -109,7 +113,8 @@ proc merge {in_path out_path} {
         foreach key $summed {
             if {![dict exists $sums $key]} { fail "[lindex $words 0] has no $key" }
         }
-        set key [list $model $nets $sizes]
+        # fingers never merge across subcircuits
+        set key [list $subckt $model $nets $sizes]
         if {![dict exists $groups $key]} {
             dict set groups $key [dict create name [lindex $words 0] count 0 sums [dict create]]
             lappend order $key
@@ -129,7 +134,7 @@ proc merge {in_path out_path} {
 
     set written [dict create]
     foreach key $order {
-        lassign $key model nets sizes
+        lassign $key subckt model nets sizes
         set group [dict get $groups $key]
         set count [dict get $group count]
         set words [list [dict get $group name] {*}$nets $model]

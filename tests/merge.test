@@ -47,6 +47,10 @@ test wires-kept {resistors and wire capacitors are copied unchanged} -body {
         [string match "*\nC8 a vss 3.5e-15\n*" $text]
 } -result {1 1}
 
+test subcircuits-apart {fingers in different subcircuits are never merged} -body {
+    devices two_cells
+} -result {{X0 a g vss vss sky130_fd_pr__nfet_01v8 ad=1 as=1 pd=4 ps=4 l=0.15 w=1 m=1} {X1 a g vss vss sky130_fd_pr__nfet_01v8 ad=1 as=1 pd=4 ps=4 l=0.15 w=1 m=1}}
+
 test multiplier-fails {a finger that already has a multiplier is refused} -body {
     merge multiplied
 } -result {1 {merge_fingers: X0 already has a multiplier}}
