@@ -8,7 +8,8 @@ module sequencer_tb;
     localparam int SLOW_NS = 2000;
     localparam int REPORT_LIMIT = 20;
 
-    logic       clk, rst_n, a1, a2, slow;
+    logic       clk, a1, a2, slow;
+    logic       rst_n = 1'bx;
     logic [5:0] d;
     logic [3:0] wl;
     logic       mod, rate_slow;
@@ -89,7 +90,7 @@ module sequencer_tb;
             miss($sformatf("%s slot %0d: rate_slow %b, expected %b", moment, slot, rate_slow, expected_rate()));
     endtask
 
-    always @(negedge clk) if (rst_n !== 1'bx) compare("mid");
+    always @(negedge clk) compare("mid");
 
     always @(posedge mod) if (rst_n === 1'b0) miss("mod rose during reset");
 
@@ -125,7 +126,7 @@ module sequencer_tb;
 
     initial begin
         set_pins(2'b00, 1'b0);
-        rst_n = 1'b0;
+        #100 rst_n = 1'b0;
         wait_edges(4);
         release_reset();
 
