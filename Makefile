@@ -6,9 +6,6 @@ WORD ?= 00
 
 PYTHON_EXE ?= python3
 
-KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-
 # ss and ff name the locked slow_cold and fast_hot corners
 corner_name = $(if $(filter ss,$(1)),slow_cold,$(if $(filter ff,$(1)),fast_hot,$(1)))
 speed_khz = $(patsubst %k,%,$(SPEED))
@@ -18,12 +15,9 @@ word_index = $(if $(filter 00,$(WORD)),0,$(if $(filter 01,$(WORD)),1,$(if $(filt
 
 all: build/sequencer.spice
 
-build/sequencer.v: rtl/sequencer.sv scripts/synth.tcl
-	mkdir -p build
-	LIBERTY=$(LIBERTY) yosys -q -l build/synth.log -c scripts/synth.tcl
-
-build/sequencer.spice: build/sequencer.v scripts/netlist.tcl
-	tclsh scripts/netlist.tcl build/sequencer.v $(KIT_SPICE) $@
+# The routed sequencer from the stock OpenROAD flow
+build/sequencer.spice: rtl/sequencer.sv $(wildcard flow/*)
+	TMPDIR=/tmp tclsh flow/run.tcl build/flow $@
 
 tag: all
 	signoff sim signoff/tag.toml tag --corner $(call corner_name,$(CORNER))

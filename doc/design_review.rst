@@ -217,8 +217,9 @@ the carrier run timed.
    * - The Verilog-to-SPICE converter is written by hand, where the flow's ``write_cdl`` does
        the job.
      - Minor
-     - Kept until the sequencer's flow lands.
-     - Open, listed in ``signoff/pending`` under ``logic``
+     - The converter is gone. ``make all`` writes the sequencer's netlist from ``write_cdl`` of
+       the routed design, and a short step in ``flow/run.tcl`` puts its ports in the tag's order.
+     - ``tests/flow.test``, and every testbench that holds the sequencer
    * - The first review's table said that the shunt turns off within 20 ns, while the failure
        record gives 39 ns at tt and 132 ns at slow_cold.
      - Minor

@@ -1,5 +1,0 @@
-module pair(a, y);
-  input a;
-  output y;
-  assign y = a;
-endmodule

@@ -1,7 +1,0 @@
-* pin orders as in the kit's cell library
-.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
-.ends
-.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
-.ends
-.subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO
-.ends

@@ -20,8 +20,8 @@ The reader sees the word as a change of the tank amplitude.
 The circuits are hand-written SPICE in `circuits/`, one block a file. The RF core (tank capacitor,
 rectifier and modulation switch) is drawn by a short Magic Tcl script, `layout/core.tcl`, with the
 kit's device generators, and every testbench that holds the core simulates its extraction. The
-sequencer is SystemVerilog in `rtl/`, synthesised with Yosys to sky130_fd_sc_hd cells and simulated
-as the kit's transistor netlists. The testbenches in `benches/` are plain ngspice decks, and the bit
+sequencer is SystemVerilog in `rtl/`. It goes through the stock OpenROAD flow (`flow/`), and the
+testbenches simulate the routed design, written out by `write_cdl`, as the kit's transistor netlists. The testbenches in `benches/` are plain ngspice decks, and the bit
 reader in `scripts/` is Tcl.
 
 ![Drawn core](doc/core_layout.png)
@@ -61,7 +61,7 @@ models. Where a row is not met, it stands in `signoff/pending` with its reason.
 | Rail at reset release, 50 us ramp to 0.9 V (own row) | at least 0.6 V | S | | | 0.70 V | met |
 | Fast and slow rate from a 0.9 V rail (own rows) | 600 to 1400 and 300 to 700 kHz | S | 812.0 and 407.6 kHz | 666.3 and 337.7 kHz | 1066.8 and 541.1 kHz | met |
 | Model against transistors | at most 50 mV | | | | | not built yet |
-| Logic testbench, reset test, flow | | | | | | not built yet |
+| Logic testbench, reset test | | | | | | not built yet |
 
 The drawn core passes DRC and LVS, its area is 145,770 um2, and both planted faults are caught: the
 switch drawn with half its fingers (LVS) and the oscillator with one mirror unit dropped (the fast
@@ -76,6 +76,23 @@ The lowest rail at +10 dBm is 0.919 V at fast_hot, after the switch has been on 
 of the word. The clamp's onset is 1.268 V at tt, 1.288 V at slow_cold and 1.066 V at fast_hot.
 Over the 30 mismatch samples the fast rate spans 646 to 1134 kHz and the slow rate 326 to 566 kHz,
 inside their rows. The crossings of the ranges are recorded in the crossings document.
+
+The sequencer's flow is newer than that CI run. `signoff sim signoff/tag.toml flow --corner tt`
+gives the figures below for the routed design with its extracted parasitics, at the slow
+(ss_n40C_1v28) and fast (ff_100C_1v65) Liberty views with a 5% derate.
+
+| Figure | Limit | Value |
+|---|---|---|
+| Routing and antenna violations | 0 | 0 |
+| Worst setup slack | at least 0 ns | 59.35 ns |
+| Worst hold slack | at least 0 ns | 0.0998 ns |
+
+The routed netlist holds 41 cells and 618 transistors, against 38 cells and 590 transistors from
+the plain Yosys mapping it replaces. The clock tree adds three clkbuf_2 (12 transistors) and the
+hold repair one dlygate4sd3_1 (8 transistors) on the release of the reset synchroniser, which
+drives the other registers' asynchronous resets. The ports are left unbuffered, and taps and fill
+cells stay out of the netlist. The power testbench reads 2.35 uW at tt on it, where the CI run above read 2.31 uW on the Yosys netlist. One flow run takes about
+65 s of wall time and 80 s of CPU time, and CI runs it twice (`make all` and the `flow` bench).
 
 The CI run took 1681 s of wall time and 7556 s (126 minutes) of user CPU time on 8 cores, against
 an aim of 120 minutes of CPU time. The simulation-time document gives the time of each testbench.
@@ -111,8 +128,8 @@ the first frame already carries the word and rate that the pins select.
 
 ## Use
 
-The project needs the tools of the machine image: ngspice, Yosys with `read_slang`, tclsh 8.6 with
-tcltest, Magic, a Python with KLayout's module (`$PYTHON_EXE`, default `python3`), the SKY130 kit
+The project needs the tools of the machine image: ngspice, Yosys with `read_slang`, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, tclsh 8.6 with tcltest, Magic, a Python with KLayout's module (`$PYTHON_EXE`, default `python3`), the SKY130 kit
 under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a
 `signoff` run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed stands in `signoff/pending` with its reason.
