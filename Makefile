@@ -11,6 +11,9 @@ corner_name = $(if $(filter ss,$(1)),slow_cold,$(if $(filter ff,$(1)),fast_hot,$
 speed_khz = $(patsubst %k,%,$(SPEED))
 word_index = $(if $(filter 00,$(WORD)),0,$(if $(filter 01,$(WORD)),1,$(if $(filter 10,$(WORD)),2,$(if $(filter 11,$(WORD)),3,bad))))
 
+MERGED := build/extracted/core_merged.spice
+MODEL_RUNS := build/signoff/tag.sim.model/spec/model
+
 .PHONY: all tag words test check layout extract model sweep-power clean
 
 all: build/sequencer.spice
@@ -19,10 +22,10 @@ all: build/sequencer.spice
 build/sequencer.spice: rtl/sequencer.sv $(wildcard flow/*)
 	TMPDIR=/tmp tclsh flow/run.tcl build/flow $@
 
-tag: all
+tag: all $(MERGED)
 	signoff sim signoff/tag.toml tag --corner $(call corner_name,$(CORNER))
 
-words: all
+words: all $(MERGED)
 	@test "$(word_index)" != bad || { echo "WORD must be 00, 01, 10 or 11"; exit 1; }
 	signoff sim signoff/tag.toml words --corner $(call corner_name,$(CORNER)) --at word=$(word_index) --at speed_khz=$(speed_khz)
 
@@ -45,9 +48,17 @@ extract: layout
 	signoff extract -D merged= signoff/core.toml
 	tclsh scripts/merge_fingers.tcl build/extracted/core.spice build/extracted/core_merged.spice
 
-model sweep-power:
-	@echo "make $@: not built yet; it stands in signoff/pending"
-	@exit 1
+$(MERGED):
+	$(MAKE) extract
+
+# model testbench at one corner: block fits, the model in Icarus and its transistor reference
+model: all $(MERGED)
+	signoff sim signoff/tag.toml model --corner $(call corner_name,$(CORNER))
+
+# rail against available power on the model at the three corners
+sweep-power: all $(MERGED)
+	signoff sim signoff/tag.toml model
+	tclsh scripts/sweep_power.tcl $(MODEL_RUNS) doc/sweep_power.csv
 
 clean:
 	rm -rf build

@@ -102,19 +102,29 @@ else
   echo "phase_margin_deg = $&worst"
 end
 
-* onset at 1 uA, and the current drawn at 1.2 V with the shunt included (idle below the onset)
-dc vsupply 0.6 1.8 2m
+* onset at 1 uA, the current drawn at 1.2 V with the shunt included (idle below the onset), and the
+* rail at 3.1 mA, all that the rectifier gives at +10 dBm
+* The sweep runs past the devices' 1.8 V rating so that a clamp that fails to hold the rail still
+* gives a figure.
+dc vsupply 0.6 2.4 2m
 let drawn = -i(vsupply)
 let onset = -1
 let idle = -1
+let full = -1
 meas dc onset when drawn=1u cross=1 > /dev/null
 meas dc idle find drawn at=1.2 > /dev/null
+meas dc full when drawn=3.1m cross=1 > /dev/null
 if onset < 0 or idle < 0
   echo "clamp: onset or idle current not measured"
 else
   let current_na = idle*1e9
   echo "onset_v = $&onset"
   echo "current_1v2_na = $&current_na"
+end
+if full < 0
+  echo "clamp: the clamp never sinks 3.1 mA up to a 2.4 V rail"
+else
+  echo "full_current_v = $&full"
 end
 
 * time points, iterations and CPU time for the simulation-time record
