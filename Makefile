@@ -14,7 +14,7 @@ corner_name = $(if $(filter ss,$(1)),slow_cold,$(if $(filter ff,$(1)),fast_hot,$
 speed_khz = $(patsubst %k,%,$(SPEED))
 word_index = $(if $(filter 00,$(WORD)),0,$(if $(filter 01,$(WORD)),1,$(if $(filter 10,$(WORD)),2,$(if $(filter 11,$(WORD)),3,bad))))
 
-.PHONY: all tag words test check layout extract model sweep-power clean
+.PHONY: all tag words test check layout extract model sweep-power plots clean
 
 all: build/sequencer.spice
 
@@ -44,12 +44,26 @@ layout:
 	mkdir -p build/layout
 	CORE_OUT=build/layout magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/layout/magic.log 2>&1 < /dev/null
 	test -s build/layout/core.gds
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/core_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds build/layout/core.png
 
 # The simulated netlist is Magic's extraction with the parallel fingers merged
 extract: layout
 	signoff extract -D merged= signoff/core.toml
 	tclsh scripts/merge_fingers.tcl build/extracted/core.spice build/extracted/core_merged.spice
+
+# Datasheet plots, drawn from records that earlier runs left. Every plot is tried, and a missing
+# record fails the target.
+CARRIER_RUN ?= build/signoff/tag/spec/tag/tt
+MODEL_RUN ?= build/signoff/tag/spec/model/tt
+
+plots:
+	command -v gnuplot > /dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
+	status=0; \
+	tclsh scripts/plots.tcl rail-power doc/sweep_power.csv doc/rail_power.png || status=1; \
+	tclsh scripts/plots.tcl carrier $(CARRIER_RUN) doc/carrier_tt.png || status=1; \
+	tclsh scripts/plots.tcl rate $(MODEL_RUN) doc/rate_rail.png || status=1; \
+	tclsh scripts/plots.tcl layout build/layout/core.png doc/core_layout.png || status=1; \
+	exit $$status
 
 model sweep-power:
 	@echo "make $@: not built yet; it stands in signoff/pending"

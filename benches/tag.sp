@@ -66,6 +66,7 @@ let reset_after_rail_us = (release_s - rail_90_s)*1e6
 print reset_after_rail_us
 
 wrdata envelope.txt v(coil_p)-v(coil_n)
+wrdata rail.txt v(rail)
 
 * time points, iterations and CPU time for the simulation-time record
 rusage all

@@ -1,4 +1,4 @@
-"""Renders the drawn core's GDS to the small PNG that the documents show (doc/core_layout.png)."""
+"""Renders the drawn core's GDS to a small PNG, which make plots frames for the documents."""
 
 import os
 import sys

@@ -26,8 +26,8 @@ reader in `scripts/` is Tcl.
 
 ![Drawn core](doc/core_layout.png)
 
-The drawn core, rendered from the GDS that `make layout` writes (`scripts/layout_png.py` generates
-the picture).
+The drawn core, rendered from the GDS that `make layout` writes (`scripts/layout_png.py` renders it
+and `make plots` frames it for `doc/`).
 
 ## Results
 
@@ -128,6 +128,26 @@ extract` (capacitance only; the tank's wiring resistance is drawn as the kit's m
 which the extraction keeps) and merges the parallel fingers of Magic's netlist into
 `build/extracted/core_merged.spice`, which both configurations simulate. `make model` and
 `make sweep-power` are not built yet and fail with that message.
+
+`make plots` draws the datasheet's pictures into `doc/` with `scripts/plots.tcl` and gnuplot. The
+target installs Debian's gnuplot-nox when gnuplot is missing. It runs no simulation but reads the
+records that earlier runs left, and a picture whose record is missing or unreadable fails the
+target. Each picture names the script, its source (model, schematic or extracted core) and the
+record it came from.
+
+| Picture | Record | Written by |
+|---|---|---|
+| `doc/rail_power.png` | `doc/sweep_power.csv` | `make sweep-power` |
+| `doc/carrier_tt.png` | `envelope.txt` and `rail.txt` in `CARRIER_RUN` | the carrier testbench (tag) at tt |
+| `doc/rate_rail.png` | `rate_transistor.csv` and `rate_model.csv` in `MODEL_RUN` | the model testbench at tt |
+| `doc/core_layout.png` | `build/layout/core.png` | `make layout` |
+
+`CARRIER_RUN` defaults to `build/signoff/tag/spec/tag/tt`, where `signoff run signoff/tag.toml`
+leaves the carrier run. `signoff sim signoff/tag.toml tag --corner tt` leaves it in
+`build/signoff/tag.sim.tag/spec/tag/tt` instead, so that run is drawn with
+`make plots CARRIER_RUN=build/signoff/tag.sim.tag/spec/tag/tt`. `MODEL_RUN` defaults to
+`build/signoff/tag/spec/model/tt`. The model testbench and `make sweep-power` are not built yet, so
+their two pictures fail for now.
 
 `make check` runs two configurations: `signoff/tag.toml` for the whole tag and `signoff/core.toml`
 for the drawn core alone (DRC, LVS, the modulation depth on the extracted core, and a planted fault
