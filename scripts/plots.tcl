@@ -265,8 +265,8 @@ proc plots::carrier {folder output} {
     }]]
     append text "set xlabel \"Time (us)\"\n"
     append text "set autoscale xfix\n"
-    append text "set offsets 0, 0, graph 0.05, 0\n"
-    append text "set key right bottom opaque\n"
+    append text "set offsets 0, 0, graph 0.2, 0\n"
+    append text "set key right top\n"
     append text "set ylabel \"Voltage (V)\"\n"
     append text "plot \$envelope with lines lw 1 lc rgb \"#1f5fbf\" title \"tank envelope, coil_p - coil_n\",\
         \$rail with lines lw 2 lc rgb \"#c0392b\" title \"rail\"\n"
