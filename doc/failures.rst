@@ -574,3 +574,21 @@ Rail stays low at slow_cold
     threshold. At 50 ps the warp is under 1%, and a carrier run at slow_cold read 110101 at the coil,
     but it took 94 CPU minutes, so the carrier run in CI stays at 100 ps. This is open in
     ``signoff/pending`` under timestep.
+
+Model
+-----
+
+Reference slower than the model at slow_cold
+    The first model testbench compared the model with a transistor reference run at a 50 ps step,
+    while the core's fits ran at 25 ps. At slow_cold the model's rail was 1.080 V from 4 to 5 us and
+    the reference's 0.904 V, 176 mV apart. The core alone from a dead rail reached 0.67 V at 2 us
+    with a 50 ps step and 0.88 V with 25 ps: the coarser step warps the tank further onto the steep
+    low side of its response at that corner (see Carrier run), which the fits did not share. The
+    reference now runs at 25 ps, the step of the fits.
+
+Clamp onset row blind to a short sense diode
+    A sense stack with its lower diode 1.6 um long in place of 16 um moved the clamp's 1 uA onset only
+    to 1.42 V at tt (1.55 V at slow_cold), inside the 0.9 to 1.6 V of the onset row, because the
+    comparator then switches the shunt on gradually. The 10 uA point moved to 1.72 V. The clamp
+    testbench now also prints the rail at which the clamp sinks 3.1 mA, all that the rectifier gives
+    at +10 dBm, which that slip moves to 1.81 V at slow_cold.

@@ -1,8 +1,8 @@
-* Bit rate against rail at both settings: three rail levels, slow for 10 us then fast for 5 us at each
-vsupply supply 0 pwl(0 0 0.5u 0.9 15u 0.9 15.05u 1.2 30u 1.2 30.05u 1.5 45u 1.5)
+* Bit rate against rail at both settings: three rail levels, slow for 10 us then fast for 6 us at each
+vsupply supply 0 pwl(0 0 0.5u 0.9 16u 0.9 16.05u 1.2 32u 1.2 32.05u 1.5 48u 1.5)
 rsupply supply rail 10
-vselect select 0 pwl(0 0 0.5u 0.9 10u 0.9 10.002u 0 15u 0 15.002u 1.2 25u 1.2 25.002u 0 30u 0 30.002u 1.5
-+ 40u 1.5 40.002u 0 45u 0)
+vselect select 0 pwl(0 0 0.5u 0.9 10u 0.9 10.002u 0 16u 0 16.002u 1.2 26u 1.2 26.002u 0 32u 0 32.002u 1.5
++ 42u 1.5 42.002u 0 48u 0)
 xselect select 0 0 rail rail rate_slow sky130_fd_sc_hd__buf_1
 xosc rail 0 rate_slow clk osc
 
@@ -15,6 +15,6 @@ cwire_clk clk 0 30f
 .control
 set num_threads=1
 save clk rail
-tran 1n 45u uic
+tran 1n 48u uic
 wrdata osc_points.txt v(clk) v(rail)
 .endc

@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
 # Model testbench: block fits at the corner, the model in Icarus, and its transistor reference
-#
-# usage: tclsh scripts/model_bench.tcl [--no-reference]
 # Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as a command testbench of signoff.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -103,13 +101,6 @@ proc simulate {name parts {params {}}} {
     return $folder
 }
 
-set reference 1
-if {$argv eq "--no-reference"} {
-    set reference 0
-} elseif {$argv ne ""} {
-    fail "usage: tclsh scripts/model_bench.tcl \[--no-reference\]"
-}
-
 set run_dir [environment SIGNOFF_DIR]
 set header [environment SIGNOFF_HEADER]
 set netlist [environment SIGNOFF_NETLIST]
@@ -144,50 +135,51 @@ set por_slow [simulate por_slow {model/por_fit.spice} {ramp_us 10}]
 set load_low [simulate load_low [list [tag_body] model/load_fit.spice] {rail_v 0.9}]
 set load_high [simulate load_high [list [tag_body] model/load_fit.spice] {rail_v 1.5}]
 
-# fits
-set params [dict create]
-set params [dict merge $params [model::fit_core $core_points]]
-set params [dict merge $params [model::fit_clamp [file join $clamp_folder clamp_points.txt]]]
-set params [dict merge $params [model::fit_store [file join $store_folder store_points.txt] 50e-6]]
-set rates [model::measure_rates [file join $osc_folder osc_points.txt]]
-set params [dict merge $params [model::fit_rates $rates]]
-set params [dict merge $params [model::fit_por [file join $por_fast por_points.txt] 0.5e-6 [file join $por_slow por_points.txt] 10e-6 1.2]]
-set params [dict merge $params [model::fit_load [list 0.9 [file join $load_low load_points.txt] 1.5 [file join $load_high load_points.txt]]]]
+# fits, the model and the reference
+# A fit that cannot be made stops the testbench with its reason.
+if {[catch {
+    set params [dict create]
+    set params [dict merge $params [model::fit_core $core_points]]
+    set params [dict merge $params [model::fit_clamp [file join $clamp_folder clamp_points.txt]]]
+    set params [dict merge $params [model::fit_store [file join $store_folder store_points.txt] 50e-6]]
+    set rates [model::measure_rates [file join $osc_folder osc_points.txt]]
+    set params [dict merge $params [model::fit_rates $rates]]
+    set params [dict merge $params [model::fit_por [file join $por_fast por_points.txt] 0.5e-6 [file join $por_slow por_points.txt] 10e-6 1.2]]
+    set params [dict merge $params [model::fit_load [list 0.9 [file join $load_low load_points.txt] 1.5 [file join $load_high load_points.txt]]]]
 
-set text "# Model parameters at $corner, fitted by scripts/model_bench.tcl from block simulations\n"
-dict for {name value} $params {
-    append text [format "%s %.6g\n" $name $value]
-    puts [format "model: %-14s %.6g" $name $value]
+    set text "# Model parameters at $corner, fitted by scripts/model_bench.tcl from block simulations\n"
+    dict for {name value} $params {
+        append text [format "%s %.6g\n" $name $value]
+        puts [format "model: %-14s %.6g" $name $value]
+    }
+    write_text [file join $run_dir params.txt] $text
+
+    set rate_text "rail_v,fast_khz,slow_khz\n"
+    foreach {rail fast slow} $rates {
+        append rate_text [format "%.3f,%.2f,%.2f\n" $rail $fast $slow]
+    }
+    write_text [file join $run_dir rate_transistor.csv] $rate_text
+
+    # the model at +3 dBm
+    set model [model::run_model $root $run_dir [file join $run_dir params.txt] 3 5e-6 model]
+    set model_rail [fit::window_mean [dict get $model times] [dict get $model rails] 4e-6 5e-6]
+    puts [format "model_rail_v = %.4f" $model_rail]
+    model::write_rate_curve $root $run_dir [file join $run_dir params.txt]
+
+    # transistor reference, switched by the model's own frame
+    set pattern [model::pattern [dict get $model edges] 5e-6]
+    set folder [simulate reference [list benches/carrier.spice benches/rail_body.spice "vpattern pattern 0 pwl($pattern)" \
+        model/reference.spice]]
+    set rows [fit::read_columns [file join $folder reference_rail.txt] 2]
+    set times {}
+    set rails {}
+    foreach row $rows {
+        lappend times [lindex $row 0]
+        lappend rails [lindex $row 1]
+    }
+    set reference_rail [fit::window_mean $times $rails 4e-6 5e-6]
+    puts [format "reference_rail_v = %.4f" $reference_rail]
+    puts "rail_error_mv = [model::rail_error_mv $model_rail $reference_rail]"
+} message]} {
+    fail $message
 }
-write_text [file join $run_dir params.txt] $text
-
-set rate_text "rail_v,fast_khz,slow_khz\n"
-foreach {rail fast slow} $rates {
-    append rate_text [format "%.3f,%.2f,%.2f\n" $rail $fast $slow]
-}
-write_text [file join $run_dir rate_transistor.csv] $rate_text
-
-# the model at +3 dBm
-set model [model::run_model $root $run_dir [file join $run_dir params.txt] 3 5e-6 model]
-set model_rail [fit::window_mean [dict get $model times] [dict get $model rails] 4e-6 5e-6]
-puts [format "model_rail_v = %.4f" $model_rail]
-model::write_rate_curve $root $run_dir [file join $run_dir params.txt]
-
-if {!$reference} {
-    exit 0
-}
-
-# transistor reference, switched by the model's own frame
-set pattern [model::pattern [dict get $model edges] 5e-6]
-set folder [simulate reference [list benches/carrier.spice benches/rail_body.spice "vpattern pattern 0 pwl($pattern)" model/reference.spice \
-    ".control\nset num_threads=1\nsave rail\ntran 50p 5u 0 50p uic\nwrdata reference_rail.txt v(rail)\nrusage all\n.endc"]]
-set rows [fit::read_columns [file join $folder reference_rail.txt] 2]
-set times {}
-set rails {}
-foreach row $rows {
-    lappend times [lindex $row 0]
-    lappend rails [lindex $row 1]
-}
-set reference_rail [fit::window_mean $times $rails 4e-6 5e-6]
-puts [format "reference_rail_v = %.4f" $reference_rail]
-puts "rail_error_mv = [model::rail_error_mv $model_rail $reference_rail]"

@@ -210,7 +210,7 @@ proc model::fit_store {path amps} {
     return [dict create store_low [expr {$low * 1e-12}] store_high [expr {$high * 1e-12}] store_vmid $middle store_vwidth $width]
 }
 
-# Oscillator run {time clk time rail}: at each of three rail levels, slow for 10 us, then fast for 5 us.
+# Oscillator run {time clk time rail}: at each of three rail levels, slow for 10 us, then fast for 6 us.
 # Each window holds two periods at the floor of its rate row (300 and 600 kHz).
 proc model::measure_rates {path} {
     set rows [fit::read_columns $path 4]
@@ -223,11 +223,11 @@ proc model::measure_rates {path} {
         lappend rails [lindex $row 3]
     }
     set rates {}
-    foreach rail {0.9 1.2 1.5} start {0 15e-6 30e-6} {
+    foreach rail {0.9 1.2 1.5} start {0 16e-6 32e-6} {
         set edges [fit::rising_edges $times $clocks [expr {$rail / 2.0}]]
         set slow [fit::rate_khz $edges [expr {$start + 2e-6}] [expr {$start + 10e-6}]]
-        set fast [fit::rate_khz $edges [expr {$start + 11e-6}] [expr {$start + 15e-6}]]
-        set held [fit::window_mean $times $rails [expr {$start + 2e-6}] [expr {$start + 15e-6}]]
+        set fast [fit::rate_khz $edges [expr {$start + 11e-6}] [expr {$start + 16e-6}]]
+        set held [fit::window_mean $times $rails [expr {$start + 2e-6}] [expr {$start + 16e-6}]]
         lappend rates $held $fast $slow
     }
     return $rates

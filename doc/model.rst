@@ -1,0 +1,134 @@
+Tag model
+=========
+
+``model/tag_model.sv`` is a timed, real-number SystemVerilog model of the whole tag, written for the
+implant chip's own simulations and for the records that are too long for transistors, such as the
+rail against available power. The sequencer inside it is ``rtl/sequencer.sv`` itself, so the frame,
+the word and the rate follow the same logic as the silicon.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ``carrier_v``
+     - in, real
+     - open-circuit peak of the reader's matched source (288 ohm), in V. For an available power P it
+       is sqrt(8 R P), 2.144 V at +3 dBm. A time-varying value is the carrier's envelope.
+   * - ``a1``, ``a2``, ``slow``
+     - in
+     - the tag's pins, as on the transistors
+   * - ``rail``
+     - out, real
+     - the rail, in V
+   * - ``amplitude``
+     - out, real
+     - the differential tank amplitude (peak), in V, which is what the reader sees
+   * - ``mod``
+     - out
+     - the backscattered bit. A 1 shorts the tank.
+   * - ``rst_n``, ``clk``
+     - out
+     - the reset and the ring's clock, for observation
+
+The parameters of one corner are read at time 0 from the file named by
+``+brisk_coil_params=FILE``, one ``name value`` pair a line. The model stops with an error when a
+parameter is missing or unknown. ``make model CORNER=tt`` writes such a file into the model
+testbench's run folder (``params.txt``).
+
+Equations
+---------
+
+The model steps every 50 ps. The tank is quasi-static at the carrier, with its envelope settling
+at the loaded time constant:
+
+* amplitude toward ``carrier_v / sqrt((1 + R G)^2 + B^2)``, with R = 288 ohm and the time constant
+  2 C / (G + 1/R), C = 11.71 pF (2 nH at 1.04 GHz)
+* conductance ``G = tank_g0 + tank_k * I_rect / A``, plus ``switch_g * (rail - switch_v)`` while
+  mod is high
+* normalised susceptance ``B = tank_b0 + tank_b1 * A + tank_b2 * rail``, the detuning by the MIM
+  corner and by the capacitance that the rectifier's devices add while they conduct
+
+The rectifier's output current ``I_rect(A, rail)`` is a cubic surface in amplitude and rail,
+fitted inside the box of the block runs and held at its edge outside it. It is zero while mod is
+high, because the isolation device cuts the rectifier off from the store, and its reverse current
+is left out. The store then integrates
+
+* ``C_store(rail) d rail/dt = I_rect - I_clamp(rail) - I_load(rail)``
+* ``C_store`` rises from ``store_low`` to ``store_high`` about ``store_vmid`` (the MOS store
+  inverting)
+* ``I_clamp`` is the shunt alone: an exponential idle current below the onset ``clamp_von``, a
+  ramp over ``clamp_width`` to ``clamp_ion``, then a line of slope ``clamp_gon``
+* ``I_load = load_i0 + load_g * rail``, the tag's own load with the clamp's sense part
+
+The reset is released once the rail has stayed above ``por_trip`` for ``por_delay``, and it is
+asserted again as soon as the rail falls under the trip. The ring runs at
+``fast_slope * (rail - fast_v0)``, or at ``slow_slope * (rail - slow_v0)`` once the sequencer has
+registered the slow pin. The ROM answers the strobed word line at once.
+
+Fits
+----
+
+The model testbench (``scripts/model_bench.tcl``, the command bench ``model``) simulates each block
+through the corner's header and netlists that signoff gives it, in folders of its own under the run
+folder, and fits the parameters there. Nothing is cached between runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block run
+     - Deck
+     - Parameters
+   * - core (extracted) at -6, 0, +3, +6 and +10 dBm, rail held at seven levels with the switch
+       off and two with it on, 200 ns each, 25 ps step
+     - ``model/core_fit.spice``
+     - ``rect_*``, ``tank_*``, ``switch_*``
+   * - shunt current on a swept rail, sense and shunt together
+     - ``model/clamp_fit.spice``
+     - ``clamp_*``
+   * - store charged by 50 uA
+     - ``model/store_fit.spice``
+     - ``store_*``
+   * - ring at rails of 0.9, 1.2 and 1.5 V, both settings
+     - ``model/osc_fit.spice``
+     - ``fast_*``, ``slow_*``
+   * - reset on ramps of 0.5 and 10 us to 1.2 V
+     - ``model/por_fit.spice``
+     - ``por_*``
+   * - the tag's top level (``tag_body``) from held rails of 0.9 and 1.5 V, word 00 at 1 MHz, mean
+       supply current from 3 to 6 us
+     - ``model/load_fit.spice``
+     - ``load_*``
+
+The tank is fitted on the amplitude, with the measured rectifier current as its input, so that an
+error of the tank and one of the rectifier do not add up at the rail.
+
+Agreement with the transistors
+------------------------------
+
+The testbench then runs the model in Icarus from a dead rail at +3 dBm, word 00 at 1 MHz, for
+5 us, and writes the edges of its ``mod``. Its transistor reference is the rail testbench's body
+(the extracted core, the clamp, the reset, the ring and the logic's loads) at +3 dBm for 5 us at a
+25 ps step, the step of the core's fits, with its switch driven in the model's own pattern. The settled rail is the mean from 4 to
+5 us on both, and ``rail_error_mv`` is their difference.
+
+RESULTS_AGREEMENT
+
+The start differs more than the settled rail. At tt the model's rail reaches 1.22 V at 0.5 us where
+the transistors reach 0.99 V, because the fits hold the rail still for 200 ns at each level and so
+miss the time that the rectifier's middle node and coupling capacitors take to charge on a fast
+start. The model is therefore optimistic about the first microsecond.
+
+Rail against available power
+----------------------------
+
+``make sweep-power`` runs the model testbench at the three corners and then the model at every dB
+from -6 to +10 dBm with those fits (``scripts/sweep_power.tcl``). It writes
+``doc/sweep_power.csv``, where the transistor column holds the reference run at +3 dBm of the same
+corner.
+
+RESULTS_SWEEP
