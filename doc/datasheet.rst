@@ -93,12 +93,195 @@ Operating conditions
        (ff, 1.6 V, 70 C, low). In the carrier runs the rail is the rectifier's, so the corner's
        supply does not set it.
 
-ELECTRICAL
+Electrical characteristics
+--------------------------
+
+The figures come from one ``.ci/run`` on a clean clone of commit 4e2150d, except where a row names
+another run. The netlist column says what was simulated: E for the extracted core with the other
+blocks as schematics, S for schematics alone, M for the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 10 12 12 12 8
+
+   * - Parameter
+     - Limit
+     - Netlist
+     - tt
+     - slow_cold
+     - fast_hot
+     - Row
+   * - Lowest rail from 2 us, +3 dBm, carrier run with word 00 at 1 MHz
+     - at least 0.9 V
+     - E
+     - 1.174 V
+     - no figure (no frame; 0.057 V at 2 us)
+     - 1.004 V
+     - rail_settled_min
+   * - Highest rail from 2 us, same run
+     - at most 1.6 V
+     - E
+     - 1.231 V
+     - no figure (0.494 V at 22 us)
+     - 1.195 V
+     - rail_settled_max
+   * - Word 110101 read at the coil, same run (bit errors)
+     - 0
+     - E
+     - 0
+     - no frame
+     - 0
+     - word_carrier
+   * - Bit rate in the carrier run
+     -
+     - E
+     - 908 kHz
+     -
+     - 1127 kHz
+     -
+   * - Highest rail at +10 dBm
+     - at most 1.6 V
+     - E
+     - 1.546 V
+     - 1.513 V
+     - 1.303 V
+     - rail_peak_10dbm
+   * - Lowest rail from 2 us at 0 dBm (stretch)
+     - at least 0.9 V
+     - E
+     - 0.997 V
+     -
+     -
+     - rail_0dbm
+   * - Settled rail at +3 dBm, switch off (model testbench's reference)
+     -
+     - E
+     - 1.272 V
+     - 1.079 V
+     - 1.086 V
+     -
+   * - Modulation depth at +3 dBm, core with the clamp
+     - at least 20%
+     - E
+     - 83.9%
+     - 24.6%
+     - 79.8%
+     - mod_depth
+   * - Modulation depth at +3 dBm, drawn core alone
+     - at least 20%
+     - E
+     - 88.8%
+     - 26.5%
+     - 84.5%
+     - mod_depth_extracted
+   * - Load power from a 1.2 V rail at 1 MHz, less the shunt (stretch 3 uW)
+     - at most 6 uW
+     - E
+     - 2.35 uW
+     -
+     -
+     - load_power
+   * - Bit rate, 1 MHz setting
+     - 600 to 1400 kHz
+     - S
+     - 902.1 kHz
+     - 666.3 kHz
+     - 1331.7 kHz
+     - rate_fast
+   * - Bit rate, 500 kHz setting
+     - 300 to 700 kHz
+     - S
+     - 451.9 kHz
+     - 337.7 kHz
+     - 683.6 kHz
+     - rate_slow
+   * - Rate ratio over 30 mismatch samples
+     - 1.9 to 2.1
+     - S
+     - 1.944 to 2.047
+     -
+     -
+     - rate_ratio
+   * - Bit rates from a 0.9 V rail
+     - as above
+     - S
+     - 812.0 and 407.6 kHz
+     - 666.3 and 337.7 kHz
+     - 1066.8 and 541.1 kHz
+     - own rows
+   * - Reset release after 90% of the rail, 0.5 us ramp
+     - at most 1 us
+     - S
+     - 0.37 us
+     - 0.83 us
+     - 0.19 us
+     - por_release
+   * - Bias start-up, 0.5 and 50 us ramps
+     - at most 1 us
+     - S
+     - 0.75 us, 0
+     - 0.33 us, 0
+     - 0.59 us, 0
+     - bias_startup
+   * - Clamp loop phase margin
+     - at least 45 deg
+     - S
+     - 47.2 deg
+     - 58.9 deg
+     - 73.9 deg
+     - clamp_stability
+   * - Clamp onset (1 uA) and rail at 3.1 mA
+     - 0.9 to 1.6 V, at most 1.6 V
+     - S
+     - 1.268 and 1.275 V
+     - 1.288 and 1.289 V
+     - 1.066 and 1.146 V
+     - own rows
+   * - Settled rail, model against transistors
+     - at most 50 mV
+     - M, E
+     - 0.87 mV
+     - 0.38 mV
+     - 10.40 mV
+     - model_agreement
+
+The words testbench reads all four words at both rates exactly from a bench rail at tt (E). The
+sequencer's self-checking testbench and its reset test in Icarus find no failure and no unknown
+output, and the stock flow routes it with no violation, 59.35 ns of setup slack and 0.0998 ns of
+hold slack at the slow (ss_n40C_1v28) and fast (ff_100C_1v65) Liberty views with a 5% derate. The
+Liberty goes no lower than 1.28 V, so the logic's function on a 0.9 V rail is shown by the
+transistor runs above.
+
+The carrier run steps at 100 ps, which warps the tank's resonance about 3.3% low. At tt a run of an
+earlier commit read the highest rail 133 mV under a 25 ps run, and at slow_cold the carrier run
+reads no frame (simulation-time document). The model testbench's reference runs at 25 ps, and it puts the settled rail at tt on the
+clamp's onset, 1.272 V.
 
 Main curves
 -----------
 
-CURVES
+The pictures are drawn by ``make plots`` (``scripts/plots.tcl``) from the records named in each.
+
+.. figure:: rail_power.png
+
+   Rail against available power on the model at the three corners, with the transistor reference
+   at +3 dBm (``make sweep-power`` on a clean clone of commit 4e2150d). Below the rectifier's
+   threshold the model's rail is not meaningful (tag model document, Rail against available power).
+
+.. figure:: carrier_tt.png
+
+   The carrier run at tt, extracted core, from a dead rail through the first frame of word 00 at
+   1 MHz (CI run of commit 4e2150d). The tank envelope dips for each 1 of 110101.
+
+.. figure:: rate_rail.png
+
+   Bit rate against the rail at both settings: the oscillator's schematic at tt (markers) and the
+   model's fitted lines (model testbench at tt in the CI run of commit 4e2150d).
+
+.. figure:: core_layout.png
+
+   The drawn core: tank capacitor halves, the two rectifier stages with the store, and the switch
+   on the axis. DRC clean and LVS matched, 145,770 um2.
 
 Model
 -----
@@ -109,4 +292,9 @@ the backscattered bits, and its sequencer is the RTL itself. Its parameters come
 simulations at one corner (``make model CORNER=tt`` prints and writes them). The tag model document
 gives its equations, fits and agreement with the transistors.
 
-OPEN
+Open items
+----------
+
+The slow_cold carrier rows, the carrier run's time step and the CI time stand open, with the
+other items of ``signoff/pending``. Only a ``signoff`` run that ends SIGNOFF PASS is signed off,
+and ``signoff/tag.toml`` ends SIGNOFF OPEN.

@@ -116,7 +116,31 @@ The testbench then runs the model in Icarus from a dead rail at +3 dBm, word 00 
 25 ps step, the step of the core's fits, with its switch driven in the model's own pattern. The settled rail is the mean from 4 to
 5 us on both, and ``rail_error_mv`` is their difference.
 
-RESULTS_AGREEMENT
+.. list-table:: Settled rail at +3 dBm, mean from 4 to 5 us (CI run of commit 4e2150d)
+   :header-rows: 1
+
+   * - Corner
+     - Model
+     - Transistors, extracted core
+     - rail_error_mv (at most 50)
+   * - tt
+     - 1.2731 V
+     - 1.2722 V
+     - 0.87
+   * - slow_cold
+     - 1.0795 V
+     - 1.0791 V
+     - 0.38
+   * - fast_hot
+     - 1.0960 V
+     - 1.0856 V
+     - 10.40
+
+At tt and fast_hot the clamp holds the rail, so the settled rail is the clamp's onset, and the fits
+of the shunt carry it. At fast_hot the model sits 10 mV high because its load line, fitted between
+rails of 0.9 and 1.5 V, draws less than the clamp's sense part does just above its onset. At
+slow_cold the rectifier sets the rail, and both runs are still rising there by about 30 mV/us, so
+that corner tests the start as much as the settled rail.
 
 The start differs more than the settled rail. At tt the model's rail reaches 1.22 V at 0.5 us where
 the transistors reach 0.99 V, because the fits hold the rail still for 200 ns at each level and so
@@ -131,4 +155,62 @@ from -6 to +10 dBm with those fits (``scripts/sweep_power.tcl``). It writes
 ``doc/sweep_power.csv``, where the transistor column holds the reference run at +3 dBm of the same
 corner.
 
-RESULTS_SWEEP
+``make sweep-power`` was run on a clean clone of commit 4e2150d (19 minutes of wall time beside a CI
+run, 36 CPU-minutes with the build, the extraction and the three model testbenches). The model's
+rail from 4 to 5 us:
+
+.. list-table:: Rail against available power on the model (V)
+   :header-rows: 1
+
+   * - dBm
+     - tt
+     - slow_cold
+     - fast_hot
+   * - -2
+     - 0.890
+     - 0.001
+     - 0.666
+   * - -1
+     - 0.993
+     - 0.000
+     - 0.802
+   * - 0
+     - 1.091
+     - 0.000
+     - 0.903
+   * - +1
+     - 1.190
+     - 0.554
+     - 0.982
+   * - +2
+     - 1.273
+     - 0.893
+     - 1.065
+   * - +3
+     - 1.273 (transistors 1.272)
+     - 1.080 (transistors 1.079)
+     - 1.096 (transistors 1.086)
+   * - +4
+     - 1.273
+     - 1.209
+     - 1.094
+   * - +6
+     - 1.273
+     - 1.288
+     - 1.093
+   * - +10
+     - 1.264
+     - 1.289
+     - 1.092
+
+Above +3 dBm the clamp holds every corner between 1.09 and 1.29 V. The +10 dBm point at tt is 9 mV
+lower than at +9 dBm because the faster start brings its first start bit forward to 3.8 us, against
+4.9 us at +9 dBm, so the switch is on in part of the window. The whole sweep, every dB, is in ``doc/sweep_power.csv``.
+
+The sweep fails below the rectifier's threshold. There the rectifier delivers less than the error of
+its fitted surface (about 10 uA), and the surface is held at its lowest fitted rail of 0.2 V, so the
+model's rail stays near 0 V at -6 and -5 dBm at tt, from -5 to 0 dBm at slow_cold and from -6 to
+-4 dBm at fast_hot, and at slow_cold it climbs to 0.27 V at -6 dBm, which is not monotonic. The
+core's own runs put the open-circuit rail at those powers near 0.2 V, far under the 0.9 V at which
+the tag works, so the model must not be used to judge a start below about 0 dBm at tt and +2 dBm
+at slow_cold.
