@@ -7,7 +7,7 @@ MIM capacitor. A two-stage cross-coupled rectifier turns the tank voltage into t
 clamp limits it. Once the rail is up, a power-on reset releases a small sequencer, clocked by a
 beta-multiplier-biased ring, which reads one of four 6-bit words from a NOR ROM and switches a load
 across the tank at 1 MHz or 500 kHz. The reader sees the word as a dip of the tank amplitude. The
-macro needs no battery, no trim and no external part other than the coil.
+macro needs no battery and no trim, and it starts at the terminals of the one-turn coil.
 
 Block diagram
 -------------

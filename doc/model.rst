@@ -54,7 +54,8 @@ at the loaded time constant:
   corner and by the capacitance that the rectifier's devices add while they conduct
 
 The rectifier's output current ``I_rect(A, rail)`` is a cubic surface in amplitude and rail,
-fitted inside the box of the block runs and held at its edge outside it. It is zero while mod is
+fitted inside the box of the block runs. Outside that box it is held at the box's edge, and below
+the smallest fitted amplitude it is scaled down with the amplitude. It is zero while mod is
 high, because the isolation device cuts the rectifier off from the store, and its reverse current
 is left out. The store then integrates
 
@@ -87,7 +88,7 @@ folder, and fits the parameters there. Nothing is cached between runs.
        off and two with it on, 200 ns each, 25 ps step
      - ``model/core_fit.spice``
      - ``rect_*``, ``tank_*``, ``switch_*``
-   * - shunt current on a swept rail, sense and shunt together
+   * - the shunt's drain current on a swept rail, driven by its sense part
      - ``model/clamp_fit.spice``
      - ``clamp_*``
    * - store charged by 50 uA
@@ -113,7 +114,10 @@ Agreement with the transistors
 The testbench then runs the model in Icarus from a dead rail at +3 dBm, word 00 at 1 MHz, for
 5 us, and writes the edges of its ``mod``. Its transistor reference is the rail testbench's body
 (the extracted core, the clamp, the reset, the ring and the logic's loads) at +3 dBm for 5 us at a
-25 ps step, the step of the core's fits, with its switch driven in the model's own pattern. The settled rail is the mean from 4 to
+25 ps step, the step of the core's fits, with its switch driven in the model's own pattern. The
+reference stands the logic in with the rail testbench's loads rather than the sequencer's cells,
+because 5 us of the cells at a 25 ps step would cost more than a whole carrier run (worked from the
+carrier run's time a point). The settled rail is the mean from 4 to
 5 us on both, and ``rail_error_mv`` is their difference.
 
 .. list-table:: Settled rail at +3 dBm, mean from 4 to 5 us (CI run of commit 4e2150d)
@@ -142,10 +146,12 @@ rails of 0.9 and 1.5 V, draws less than the clamp's sense part does just above i
 slow_cold the rectifier sets the rail, and both runs are still rising there by about 30 mV/us, so
 that corner tests the start as much as the settled rail.
 
-The start differs more than the settled rail. At tt the model's rail reaches 1.22 V at 0.5 us where
-the transistors reach 0.99 V, because the fits hold the rail still for 200 ns at each level and so
-miss the time that the rectifier's middle node and coupling capacitors take to charge on a fast
-start. The model is therefore optimistic about the first microsecond.
+The start differs more than the settled rail. The model's rail reaches 1.220 V at 0.5 us at tt where
+the transistors reach 1.015 V, and 0.951 V at 2 us at slow_cold where they reach 0.848 V (same CI
+run). The fits give the rectifier's current with the rail held still at each level, and at slow_cold the cubic
+surface misses the held points by up to 25 uA at +3 dBm (75.7 against 51.0 uA on a 0.2 V rail) and
+by up to 70 uA at +6 dBm, so part of the gap is the surface. The rest was not isolated. The model is therefore optimistic about the first microseconds
+of a start, and the settled rail is the figure it is held to.
 
 Rail against available power
 ----------------------------
