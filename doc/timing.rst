@@ -66,9 +66,12 @@ CPU time of each testbench
 --------------------------
 
 The table gives the run time of every testbench run in one ``.ci/run`` on a clean clone of commit
-653dae8 on 8 cores, read from the ``rusage`` line at the end of each run's log (ngspice's elapsed
-time of the run, which equals its CPU time to within the load: nine simulations shared eight
-cores, since a 25 ps carrier run ran beside CI).
+a7d9399 on 8 cores, read from the ``rusage`` line at the end of each run's log (ngspice's elapsed
+time of the run, which equals its CPU time to within the load) and, for the command testbenches,
+from the times that they print. Nothing else heavy ran beside it but one ``make model`` for its
+first 14 minutes. The testbenches ran many at a time on the eight cores, which slows each of them:
+the rail testbench, whose circuit has not changed, took 525 to 592 s a run here against 337 to
+402 s in the CI run of commit 653dae8.
 
 .. list-table::
    :header-rows: 1
@@ -79,56 +82,69 @@ cores, since a 25 ps carrier run ran beside CI).
      - Time in all
    * - ``tag`` (carrier run, 100 ps)
      - 3
-     - 1158 s (fast_hot), 1327 s (tt), 1612 s (slow_cold, to the 22 us ceiling)
-     - 4098 s
-   * - ``rail``
-     - 4
-     - 337 to 402 s
-     - 1470 s
+     - 2037 s (fast_hot), 2308 s (tt), 2702 s (slow_cold, to the 22 us ceiling)
+     - 7047 s
+   * - ``model`` (block fits, the model in Icarus and its 25 ps reference)
+     - 3
+     - 631 to 674 s, of which the reference 364 to 389 s and the load fits 151 to 185 s
+     - 1972 s
    * - ``words``
      - 8
-     - 115 to 216 s (the 500 kHz reads take longest)
-     - 1371 s
+     - 253 to 359 s (the 500 kHz reads take longest)
+     - 2393 s
+   * - ``rail``
+     - 4
+     - 525 to 592 s
+     - 2219 s
    * - ``rate``
      - 36 (30 samples at tt, 3 corners, 3 at a 0.9 V rail)
-     - 18 to 25 s
-     - 746 s
-   * - ``startup``
-     - 6 (each runs trap and gear)
-     - 6 to 57 s
-     - 174 s
+     - 17 to 24 s
+     - 730 s
    * - ``power``
      - 1
-     - 146 s
-     - 146 s
+     - 235 s
+     - 235 s
+   * - ``startup``
+     - 6 (each runs trap and gear)
+     - 4 to 40 s
+     - 122 s
+   * - ``flow`` (the stock OpenROAD flow)
+     - 1
+     - 101 s
+     - 101 s
    * - ``por``
      - 13
-     - 2 to 17 s
-     - 84 s
+     - 2 to 15 s
+     - 81 s
    * - ``mod``
      - 3
-     - 23 to 24 s
-     - 72 s
+     - 25 to 28 s
+     - 78 s
    * - ``por_dip``
      - 3
-     - 5 s
-     - 15 s
+     - 4 s
+     - 12 s
    * - ``clamp``
      - 3
-     - 1 to 5 s
-     - 9 s
-   * - the planted fault (``rate`` at three corners)
-     - 3
+     - 2 to 8 s
+     - 13 s
+   * - ``logic`` (Icarus)
+     - 1
+     - under 1 s
+     - under 1 s
+   * - the planted faults (``rate``, ``logic`` and ``clamp`` at their corners)
      - 
-     - 17 s (signoff's figure for the check)
+     - 
+     - 34 s (signoff's figure for the check)
 
-In all, ``.ci/run`` took 1681 s of wall time and 7556 s of user CPU time (126 minutes), which
-includes Yosys, Magic, the extraction and ``signoff/core.toml`` (its checks took 64 s). That is
-still over the aim of 120 minutes, and stands open in ``signoff/pending`` under ``cpu_budget``.
-A second ``.ci/run`` of commit eca3751, whose circuits and testbenches are those of 653dae8, took
-1447 s of wall time and 7236 s of user CPU time (120.6 minutes) with nothing else running.
-The carrier runs are half of it, and the slow_cold carrier run alone, which reads no frame and so
-runs to its ceiling, a fifth.
+In all, ``.ci/run`` took 2879 s of wall time and 14,645 s of user CPU time (244 minutes), which
+includes the flow in ``make all``, Magic, the extraction and ``signoff/core.toml`` (DRC, LVS, the
+extraction, the modulation depth and its fault, about a minute in all). That is twice the aim of 120 minutes and stands open in
+``signoff/pending`` under ``cpu_budget``. The carrier runs are half of it.
+
+The routed sequencer adds to each carrier run. A 0.3 us window of the carrier run at fast_hot took
+39.1 s with the routed netlist (4595 equations) against 36.3 s with the plain Yosys netlist it
+replaced (4221 equations), the same 3270 time points, so the routed cells cost about 8% more a run.
 
 The extracted core
 ------------------

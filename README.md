@@ -146,9 +146,11 @@ replaced. The clock tree adds three clkbuf_2 and the hold repair one dlygate4sd3
 rail against available power is in the tag model document.
 
 That CI run took 3133 s of wall time and 13,402 s (223 minutes) of user CPU time on 8 cores, with a
-`make sweep-power` running beside it, against an aim of 120 minutes of CPU time. The
-simulation-time document gives the time of each testbench, and `cpu_budget` stands open in
-`signoff/pending`.
+`make sweep-power` running beside it. A second `.ci/run`, of commit a7d9399 (the same circuits,
+testbenches and logic, with these documents), took 2879 s of wall time and 14,645 s (244 minutes)
+with one `make model` beside it for its first 14 minutes, and gave the same figures. Both are far over the aim of 120 minutes
+of CPU time and 30 minutes of wall time. The simulation-time document gives the time of each
+testbench, and `cpu_budget` stands open in `signoff/pending`.
 
 ## Ports
 
