@@ -54,6 +54,8 @@ $(MERGED):
 # model testbench at one corner: block fits, the model in Icarus and its transistor reference
 model: all $(MERGED)
 	signoff sim signoff/tag.toml model --corner $(call corner_name,$(CORNER))
+	@echo "fitted parameters at $(call corner_name,$(CORNER)), from $(MODEL_RUNS)/$(call corner_name,$(CORNER))/params.txt:"
+	@grep -v '^#' $(MODEL_RUNS)/$(call corner_name,$(CORNER))/params.txt
 
 # rail against available power on the model at the three corners
 sweep-power: all $(MERGED)
