@@ -2,14 +2,19 @@ brisk-coil word read from a bench rail, no carrier
 .include circuits/tag.spice
 
 .param word=0 speed_khz=1000
-.param a1_level={vdd*floor(word/2)}
-.param a2_level={vdd*(word-2*floor(word/2))}
-.param slow_level={speed_khz < 750 ? vdd : 0}
+.param rail_v={vdd}
+.param tmax=2n trtol=1
+.param a1_level={rail_v*floor(word/2)}
+.param a2_level={rail_v*(word-2*floor(word/2))}
+.param slow_level={speed_khz < 750 ? rail_v : 0}
 .param slot={1m/speed_khz}
-.param tstop={3u + 11*slot}
+
+* The run stops on the first whole frame. The ceiling leaves room for a rate 40% under the setting,
+* the lowest that the bit reader accepts.
+.param ceiling={3u + 18*slot}
 
 * bench rail, ramped so that the reset runs as in use
-vsupply supply 0 pwl(0 0 0.5u {vdd})
+vsupply supply 0 pwl(0 0 0.5u {rail_v})
 rsupply supply rail 10
 
 * With no field the coil only shorts the tank at DC. Its winding resistance stands in for it, so
@@ -24,16 +29,57 @@ ra2 a2_source a2 1k
 vslow slow_source 0 {slow_level}
 rslow slow_source slow 1k
 
+* Only the selected word line is strobed, so the sum marks the read slot of any word.
+bstrobe strobe 0 v=v(xtag.xbody.wl0)+v(xtag.xbody.wl1)+v(xtag.xbody.wl2)+v(xtag.xbody.wl3)
+rstrobe strobe 0 1meg
+
 * With the default trtol and a 2 ns maximum step, a flip-flop of the sequencer settled on the wrong
-* side of a clock edge, so the cells get the tighter truncation-error control.
-.options trtol=1
-.tran 2n {tstop} uic
+* side of a clock edge, so the cells get the tighter truncation-error control. The control section
+* sets it, since .options takes no parameters.
+.tran {tmax} {ceiling} 0 {tmax} uic
+.csparam ceiling={ceiling}
+.csparam threshold={rail_v/2}
+.csparam trtol_value={trtol}
 
 .control
 * The core is simulated from its extraction, which names the switch gate xswitch_gate.
-save xtag.xbody.xcore.xswitch_gate
+save xtag.xbody.xcore.xswitch_gate strobe
+option trtol=$&trtol_value
+
+* first read slot, then the stop bit of the first frame, then half a slot more
+stop when v(strobe) > $&threshold
 run
-wrdata gate.txt v(xtag.xbody.xcore.xswitch_gate)
+let done = time[length(time)-1] gt ceiling*0.999
+if done = 0
+  let first_read = time[length(time)-1]
+  delete all
+  stop when v(strobe) < $&threshold
+  resume
+end
+let done = time[length(time)-1] gt ceiling*0.999
+if done = 0
+  delete all
+  stop when v(strobe) > $&threshold
+  resume
+end
+let done = time[length(time)-1] gt ceiling*0.999
+if done = 0
+  let stop_bit = time[length(time)-1]
+  let finish = stop_bit + (stop_bit - first_read)/16
+  delete all
+  stop when time > $&finish
+  resume
+end
+let end_us = time[length(time)-1]*1e6
+echo "words run ended at $&end_us us"
+
+* No waveform is written without a whole frame, so the bit reader fails the read.
+let done = time[length(time)-1] gt ceiling*0.999
+if done = 0
+  wrdata gate.txt v(xtag.xbody.xcore.xswitch_gate)
+else
+  echo "error: no whole frame by the ceiling"
+end
 
 * time points, iterations and CPU time for the simulation-time record
 rusage all
