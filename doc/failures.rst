@@ -494,6 +494,19 @@ Words misread at the crossings (open)
     for a few nanoseconds ahead of each stage trip, for example from the oscillator's ramp, while
     the rest of the slot keeps 2 ns.
 
+Words window too short at slow_cold
+    Word 10 at the 500 kHz setting read one error at slow_cold, because the words testbench ran for
+    3 us and eleven nominal slots, which ends before D0 at the corner's 348 kHz. The testbench now
+    stops half a slot after the stop bit of the first whole frame, found on the ROM's word lines,
+    and reads 101111 there at 348.0 kHz (2 ns step, 0.9 V rail, commit 6d7f4e4).
+
+Words misread at fast_hot
+    With the window set by the real rate, a 2 ns step reads word 10 at the 500 kHz setting exactly
+    from a 0.9 or 1.1 V rail at fast_hot, but misreads from 1.2 V (001100) and 1.6 V (100100). At
+    1.6 V neither a 1 ns step nor ``trtol=0.3`` at 2 ns helped: both lost the frame altogether. The
+    fast_hot row reads from 1.2 V with a 0.5 ns step (simulation-time document, The words
+    testbench). The cause is the one of the misreads at the crossings, and it is not fixed.
+
 Drawn core
 ----------
 
