@@ -340,3 +340,209 @@ more than 0.2 V of room under its 1.6 V limit at tt and fast_hot. At slow_cold, 
 100 ps step stalls the rail near 0.8 V, since it warps the tank's resonance about 3.3% low, and a
 50 ps run reads the frame (design failures document, Carrier run). This stands open in
 ``signoff/pending`` under ``timestep``.
+
+The words testbench
+-------------------
+
+The words testbench runs the whole tag from a bench rail, with no carrier, and reads the switch
+gate with the bit reader. It is the testbench that proves the sequencer's cells at transistor level,
+since it simulates the routed design (``build/sequencer.spice``, the kit's cell netlists as the flow
+writes them) with the extracted core and the schematics of the other blocks. The rail is ramped in
+0.5 us to ``rail_v`` (the corner's supply unless set), and the run stops half a slot after the stop
+bit of the first whole frame. The stop is found on the ROM's word lines, which are strobed in the
+stop slot, so it follows the ring's real rate at every corner and rail. The ceiling is 3 us and 18
+nominal slots, enough for a rate 40% under the setting, the lowest that the bit reader accepts. A run
+that sees no whole frame by then writes no waveform and prints an error, so it gives no figure (a
+tt run with the ceiling set to 6 us ended there, and signoff reported the row as not measured).
+
+The maximum step ``tmax`` (2 ns by default) and ``trtol`` (1) are parameters. Word 10 (101111) at
+the 500 kHz setting holds the switch on longest and is the slowest frame, so the own rows at
+slow_cold and fast_hot read it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Rail
+     - Step
+     - Why this rail
+   * - ``words_typical``
+     - tt
+     - 1.2 V
+     - 2 ns
+     - the corner's supply, all four words at both settings
+   * - ``words_slow_cold``
+     - slow_cold
+     - 0.9 V
+     - 2 ns
+     - the rail's floor, where the cells are weakest and the ring slowest. The carrier run holds
+       0.93 to 1.17 V here, and reads at 1.1 and 1.2 V give the same bits.
+   * - ``words_fast_hot``
+     - fast_hot
+     - 1.2 V
+     - 0.5 ns
+     - the top of the rail that the clamp holds in the carrier run (about 1.0 to 1.2 V, onset
+       1.07 V). The corner's 1.6 V is never reached with a carrier.
+
+At fast_hot the 2 ns step reads word 10 exactly from 0.9 and 1.1 V but misreads from 1.2 V
+(001100) and from 1.6 V (100100). A 1 ns step reads exactly from 1.2 V, but at 1.6 V it lost the
+frame, and so did ``trtol=0.3`` at 2 ns, so neither is a safe saving. The row keeps 0.5 ns, which
+reads exactly from 1.6 V too, and its edges are within 4 ns of a 0.25 ns run. The cells' misreads
+are described in the design failures document (Sequencer).
+
+Every run below is one ``signoff sim`` of the deck of commit 6d7f4e4, word 10 at the 500 kHz
+setting unless noted, on the routed cells and the extracted core. CPU is the user time of the
+``signoff sim`` command, with two to eight other simulations on the machine. Edges are the times
+at which the switch gate crosses half its swing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rail
+     - Step
+     - Bits (rate)
+     - Edges (us)
+     - Accepted points
+     - CPU
+   * - tt, word 00 at 1 MHz
+     - 1.2 V
+     - 2 ns
+     - 110101 (902.4 kHz)
+     - 4.57 (start)
+     - 7,715
+     - 183 s
+   * - tt, word 00 at 1 MHz
+     - 1.2 V
+     - 1 ns
+     - 110101 (902.0 kHz)
+     - 4.572, 7.894, 9.010, 10.112, 11.227, 12.330
+     - 13,955
+     - 295 s (1)
+   * - tt
+     - 1.2 V
+     - 2 ns
+     - 101111 (452.2 kHz)
+     - 5.623, 10.042, 12.260, 21.104
+     - 12,402
+     - 268 s
+   * - tt
+     - 1.2 V
+     - 1 ns
+     - 101111 (452.1 kHz)
+     - 5.623, 10.044, 12.262, 21.106
+     - 23,280
+     - 442 s
+   * - slow_cold
+     - 0.9 V
+     - 2 ns
+     - 101111 (348.0 kHz)
+     - 8.220, 13.563, 17.088, 28.347
+     - 15,441
+     - 279 s
+   * - slow_cold
+     - 0.9 V
+     - 1 ns
+     - 101111 (347.8 kHz)
+     - 8.222, 13.567, 17.094, 28.355
+     - 30,254
+     - 492 s
+   * - slow_cold
+     - 1.1 V
+     - 2 ns
+     - 101111 (360.2 kHz)
+     - 
+     - 14,925
+     - 326 s
+   * - slow_cold
+     - 1.2 V
+     - 2 ns
+     - 101111 (373.7 kHz)
+     - 6.546, 11.888, 14.579, 25.278
+     - 14,554
+     - 248 s
+   * - fast_hot
+     - 0.9 V
+     - 2 ns
+     - 101111 (542.2 kHz)
+     - 5.032, 8.713, 10.570, 17.940
+     - 10,348
+     - 234 s
+   * - fast_hot
+     - 1.1 V
+     - 2 ns
+     - 101111 (578.5 kHz)
+     - 4.602, 8.057, 9.791, 16.702
+     - 9,967
+     - 188 s
+   * - fast_hot
+     - 1.1 V
+     - 0.5 ns
+     - 101111 (578.1 kHz)
+     - 4.603, 8.061, 9.796, 16.710
+     - 35,922
+     - 613 s
+   * - fast_hot
+     - 1.2 V
+     - 2 ns
+     - 001100, 3 errors (589.7 kHz)
+     - 4.467, 6.161, 9.557, 12.945
+     - 9,837
+     - 213 s
+   * - fast_hot
+     - 1.2 V
+     - 1 ns
+     - 101111 (589.5 kHz)
+     - 4.468, 7.859, 9.559, 16.341
+     - 18,243
+     - 269 s
+   * - fast_hot
+     - 1.2 V
+     - 0.5 ns
+     - 101111 (589.4 kHz)
+     - 4.468, 7.860, 9.560, 16.344
+     - 35,220
+     - 493 s
+   * - fast_hot
+     - 1.2 V
+     - 0.25 ns
+     - 101111 (589.2 kHz)
+     - 4.469, 7.862, 9.563, 16.348
+     - 69,402
+     - 867 s
+   * - fast_hot
+     - 1.6 V
+     - 2 ns
+     - 100100, 4 errors (700.3 kHz)
+     - 2.071, 4.589, 7.602, 9.107, 15.138
+     - 9,349
+     - 223 s
+   * - fast_hot
+     - 1.6 V
+     - 2 ns, ``trtol=0.3``
+     - no frame (000000)
+     - 0.171, 0.237
+     - 9,980
+     - 223 s
+   * - fast_hot
+     - 1.6 V
+     - 1 ns
+     - no frame (start edge only)
+     - 2.851
+     - 11,881
+     - 225 s
+   * - fast_hot
+     - 1.6 V
+     - 0.5 ns
+     - 101111 (662.9 kHz)
+     - 3.862, 6.879, 8.390, 14.421
+     - 31,404
+     - 474 s
+
+(1) One ``signoff sim`` ran this case beside the same read from 0.9 and 1.1 V (110101 at 817.7 and
+872.2 kHz), 891 s in all, so the time given is ngspice's analysis time of this run.
+
+The rows add about 280 s (slow_cold) and 490 s (fast_hot) of CPU time to a CI run. The stop on the
+first whole frame shortens the tt reads a little: word 00 at 1 MHz now ends at 12.9 us and word 10
+at the 500 kHz setting at 22.2 us, against the 14 and 25 us of the fixed window.
