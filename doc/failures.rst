@@ -503,8 +503,8 @@ Words window too short at slow_cold
 Words misread at fast_hot
     With the window set by the real rate, a 2 ns step reads word 10 at the 500 kHz setting exactly
     from a 0.9 or 1.1 V rail at fast_hot, but misreads from 1.2 V (001100) and 1.6 V (100100). At
-    1.6 V neither a 1 ns step nor ``trtol=0.3`` at 2 ns helped: both lost the frame altogether. The
-    fast_hot row reads from 1.2 V with a 0.5 ns step (simulation-time document, The words
+    1.6 V neither a 1 ns step nor ``trtol=0.3`` at 2 ns helped, since both lost the frame, while a
+    0.5 ns step read it exactly. The fast_hot row reads from 1.2 V with a 0.5 ns step (simulation-time document, The words
     testbench). The cause is the one of the misreads at the crossings, and it is not fixed.
 
 Drawn core

@@ -392,7 +392,8 @@ reads exactly from 1.6 V too, and its edges are within 4 ns of a 0.25 ns run. Th
 are described in the design failures document (Sequencer).
 
 Every run below is one ``signoff sim`` of the deck of commit 6d7f4e4, word 10 at the 500 kHz
-setting unless noted, on the routed cells and the extracted core. CPU is the user time of the
+setting unless noted, on the routed cells and the extracted core. The tt run of word 00 at 2 ns and
+the fast_hot run from 1.1 V at 2 ns used the same deck with ``trtol=1`` set by ``.options``. CPU is the user time of the
 ``signoff sim`` command, with two to eight other simulations on the machine. Edges are the times
 at which the switch gate crosses half its swing.
 
