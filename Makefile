@@ -14,7 +14,7 @@ word_index = $(if $(filter 00,$(WORD)),0,$(if $(filter 01,$(WORD)),1,$(if $(filt
 MERGED := build/extracted/core_merged.spice
 MODEL_RUNS := build/signoff/tag.sim.model/spec/model
 
-.PHONY: all tag words test check layout extract model sweep-power plots clean
+.PHONY: all tag carrier-cells sequencer-supply words test check layout extract model sweep-power plots clean
 
 all: build/sequencer.spice
 
@@ -22,8 +22,21 @@ all: build/sequencer.spice
 build/sequencer.spice: rtl/sequencer.sv $(wildcard flow/*)
 	TMPDIR=/tmp tclsh flow/run.tcl build/flow $@
 
-tag: all $(MERGED)
+# The sequencer's RTL compiled for the co-simulated block of the carrier run
+build/sequencer_cosim.vvp: benches/sequencer_cosim.sv rtl/sequencer.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ benches/sequencer_cosim.sv rtl/sequencer.sv
+
+tag: all $(MERGED) build/sequencer_cosim.vvp
 	signoff sim signoff/tag.toml tag --corner $(call corner_name,$(CORNER))
+
+# The carrier run with the sequencer's cells, outside CI, as a check on the co-simulated block
+carrier-cells: all $(MERGED)
+	signoff sim signoff/crosscheck.toml tag_cells --corner $(call corner_name,$(CORNER))
+
+# supply current and drive of the sequencer's cells, which the co-simulated block is fitted to
+sequencer-supply: all
+	signoff sim signoff/crosscheck.toml sequencer_supply --corner tt --at rail_v=0.9,1.2,1.6
 
 words: all $(MERGED)
 	@test "$(word_index)" != bad || { echo "WORD must be 00, 01, 10 or 11"; exit 1; }

@@ -31,9 +31,9 @@ rslow slow_source slow 1k
 
 .control
 * The core is simulated from its extraction, which names the switch gate xswitch_gate.
-save xtag.xbody.xcore.xswitch_gate
+save xtag.xbody.xanalog.xcore.xswitch_gate
 run
-wrdata gate.txt v(xtag.xbody.xcore.xswitch_gate)
+wrdata gate.txt v(xtag.xbody.xanalog.xcore.xswitch_gate)
 
 * time points, iterations and CPU time for the simulation-time record
 rusage all

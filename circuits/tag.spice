@@ -13,13 +13,21 @@ xbody coil_p coil_n rail rail vss a1 a2 slow tag_body
 * The clamp's shunt has a supply pin of its own here, so that the power testbench can leave its
 * current out of the load power.
 .subckt tag_body coil_p coil_n rail shunt_rail vss a1 a2 slow
+xanalog coil_p coil_n rail shunt_rail vss clk rst_n d0 d1 d2 d3 d4 d5 wl0 wl1 wl2 wl3 mod rate_slow
++ tag_analog
+xsequencer clk rst_n a1 a2 slow d0 d1 d2 d3 d4 d5 wl0 wl1 wl2 wl3 mod rate_slow rail vss sequencer
+.ends tag_body
+
+* Everything but the sequencer, with the logic's nets as pins, so that the carrier run can put a
+* co-simulated sequencer in place of the cells
+.subckt tag_analog coil_p coil_n rail shunt_rail vss clk rst_n d0 d1 d2 d3 d4 d5 wl0 wl1 wl2 wl3
++ mod rate_slow
 xcore coil_p coil_n rail vss mod core
 xsense rail vss clamp_gate clamp_sense
 xshunt clamp_gate shunt_rail vss clamp_shunt
 xpor rail vss rst_n por
 xosc rail vss rate_slow clk osc
 xrom rail vss wl0 wl1 wl2 wl3 d0 d1 d2 d3 d4 d5 rom
-xsequencer clk rst_n a1 a2 slow d0 d1 d2 d3 d4 d5 wl0 wl1 wl2 wl3 mod rate_slow rail vss sequencer
 
 * estimated wire loads
 cwire_clk clk vss 20f
@@ -36,4 +44,4 @@ cwire_d2 d2 vss 5f
 cwire_d3 d3 vss 5f
 cwire_d4 d4 vss 5f
 cwire_d5 d5 vss 5f
-.ends tag_body
+.ends tag_analog

@@ -37,10 +37,14 @@ proc write_text {path text} {
 proc tag_body {} {
     global root
     set text [read_text [file join $root circuits tag.spice]]
-    if {![regexp {(?s)\.subckt tag_body .*?\.ends tag_body} $text body]} {
-        fail "circuits/tag.spice holds no tag_body"
+    set bodies ""
+    foreach name {tag_body tag_analog} {
+        if {![regexp "(?s)\\.subckt $name .*?\\.ends $name" $text body]} {
+            fail "circuits/tag.spice holds no $name"
+        }
+        append bodies $body "\n"
     }
-    return $body
+    return $bodies
 }
 
 # Kit cells that a deck uses beyond the sequencer's, from the kit's own SPICE
