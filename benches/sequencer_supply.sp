@@ -21,7 +21,7 @@ cmod mod 0 {load}
 cwl0 wl0 0 {load}
 
 .options trtol=1
-.tran 50p 12.6u 0 50p
+.tran 0.1n 12.6u 0 1n
 .csparam rail_level={rail_v}
 .csparam load_farads={load}
 
