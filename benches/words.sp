@@ -44,7 +44,7 @@ rstrobe strobe 0 1meg
 
 .control
 * The core is simulated from its extraction, which names the switch gate xswitch_gate.
-save xtag.xbody.xcore.xswitch_gate strobe
+save xtag.xbody.xanalog.xcore.xswitch_gate strobe
 option trtol=$&trtol_value
 
 * first read slot, then the stop bit of the first frame, then half a slot more
@@ -77,7 +77,7 @@ echo "words run ended at $&end_us us"
 * No waveform is written without a whole frame, so the bit reader fails the read.
 let done = time[length(time)-1] gt ceiling*0.999
 if done = 0
-  wrdata gate.txt v(xtag.xbody.xcore.xswitch_gate)
+  wrdata gate.txt v(xtag.xbody.xanalog.xcore.xswitch_gate)
 else
   echo "error: no whole frame by the ceiling"
 end
