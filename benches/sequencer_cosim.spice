@@ -1,11 +1,11 @@
 * Sequencer for the carrier run: rtl/sequencer.sv in Icarus through d_cosim, with the cells' pins
 .subckt sequencer_cosim clk rst_n a1 a2 slow d0 d1 d2 d3 d4 d5 wl0 wl1 wl2 wl3 mod rate_slow rail vss
 
-* Supply current of the cells: a charge per clock edge in proportion to the rail and a leakage
-* conductance. These two are provisional estimates until the sequencer_supply testbench
-* (signoff/crosscheck.toml, tt, rails of 0.9, 1.2 and 1.6 V) has given its fit.
-.param edge_cap=20f
-.param leak_conductance=4n
+* Supply current of the cells: a charge per clock edge in proportion to the rail, and a leakage
+* conductance. The sequencer_supply testbench (signoff/crosscheck.toml, tt, 1 ns step) gave 91, 98
+* and 104 fF a clock edge and 1.25, 1.04 and 1.28 nA at rails of 0.9, 1.2 and 1.6 V.
+.param edge_cap=100f
+.param leak_conductance=1n
 
 * Pull-up and pull-down resistance of each driver, from the 20 to 80% transition against load of
 * the kit Liberty at tt and 1.8 V
@@ -14,9 +14,11 @@
 .param up_nor2=12.1k down_nor2=3.1k
 .param up_and3=3.4k down_and3=1.9k
 
-* Drive against rail, relative to 1.8 V, by the alpha-power law with a threshold of 0.45 V. It is
-* held at its 0.5 V value below that, where the outputs are held low in reset.
-.func drive(volts) {pwr((max(volts, 0.5) - 0.45)/1.35, 1.3)*1.8/max(volts, 0.5)}
+* Drive against rail, relative to 1.8 V, by the alpha-power law. The cells' own edges set the law:
+* the same testbench's 20 to 80% rise of mod into 10 fF took 3574, 380 and 144 ps at 0.9, 1.2 and
+* 1.6 V, which a threshold of 0.8 V and an exponent of 1.82 follow. Below 0.82 V the drive is held
+* at its value there, where the cells hardly switch.
+.func drive(volts) {pwr((max(volts, 0.82) - 0.8)/1.0, 1.82)*1.8/max(volts, 0.82)}
 
 * pin capacitance of the cells driven, tt Liberty
 cpin_clk clk vss 2.18f
