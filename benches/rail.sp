@@ -6,6 +6,8 @@ brisk-coil rail from a dead start: core, clamp, reset and oscillator with the ca
 .include benches/carrier.spice
 
 .param pin_dbm=3
+* The trapezoidal rule tunes the tank 0.87% low at 50 ps and 0.22% at 25 ps.
+.param tmax=50p
 
 xfield coil_p coil_n carrier pin_dbm={pin_dbm}
 .include benches/rail_body.spice
@@ -18,13 +20,23 @@ rmod mod_source mod 1k
 
 * KLU saves about a fifth of the CPU time here and moves the rail by under 1 mV.
 .options klu
-.tran 50p 9.5u 0 50p uic
+.tran {tmax} 9.5u 0 {tmax} uic
 
 .control
-save rail
+save rail vshunt#branch
 run
 meas tran peak_v max v(rail)
 meas tran min_v min v(rail) from=2u
+
+* shunt charge over the frame
+let shunt_charge = -1
+meas tran shunt_charge integ i(vshunt) from=2u > /dev/null
+if shunt_charge < 0
+  echo "rail: shunt charge not measured"
+else
+  let shunt_charge_pc = shunt_charge*1e12
+  echo "shunt_charge_pc = $&shunt_charge_pc"
+end
 
 * time points, iterations and CPU time for the simulation-time record
 rusage all

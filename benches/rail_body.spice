@@ -1,7 +1,9 @@
 * Rail testbench body: core, clamp, reset and oscillator with the logic's loads, from a dead rail
 xcore coil_p coil_n rail 0 mod core
 xsense rail 0 clamp_gate clamp_sense
-xshunt clamp_gate rail 0 clamp_shunt
+* probe of the shunt's current
+vshunt rail shunt_rail 0
+xshunt clamp_gate shunt_rail 0 clamp_shunt
 xpor rail 0 rst_n por
 xosc rail 0 rate_slow clk osc
 

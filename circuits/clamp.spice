@@ -43,7 +43,21 @@ xhold hold hold rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12
 * about 0.4 pF, 4 uA in the diode at 10 mV/ns
 xholdcap hold vss sky130_fd_pr__cap_mim_m3_1 w=20 l=10
 * twenty times the diode
-xkick kick hold rail rail sky130_fd_pr__pfet_01v8_lvt w=8.4 l=1 ad=2.44 as=2.44 pd=17.38 ps=17.38
+xkick kick hold armed rail sky130_fd_pr__pfet_01v8_lvt w=8.4 l=1 ad=2.44 as=2.44 pd=17.38 ps=17.38
+
+* kick enable
+* A recharge after a switch-off edge at +3 dBm also opens the hold diode, so the kick is fed
+* through a switch that a second comparator opens only at or above the onset. It copies the main
+* comparator's ratios at a quarter of its input's gate area, and its output carries only the
+* switch's gate, so it falls within a few ns where the trip node needs some 30 ns.
+* same ratio as the main input, 0.57 um2 of gate on the tap
+xarm_input arm tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* same current as the main limit, about 0.3 uA at onset
+xarm_limit arm_limit vss rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=14 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* as the main cascode, and its gate offsets the input's on the tap
+xarm_cascode arm tap arm_limit rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* half the kick's width drops a few mV at 80 uA, at the lvt pmos's shortest length
+xenable armed arm rail rail sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 ad=1.22 as=1.22 pd=8.98 ps=8.98
 
 * hold return
 * Without a path down, every overshoot leaves the hold node high, and the kick fades over a few
