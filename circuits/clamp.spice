@@ -49,7 +49,7 @@ xkick kick hold armed rail sky130_fd_pr__pfet_01v8_lvt w=8.4 l=1 ad=2.44 as=2.44
 * A recharge after a switch-off edge at +3 dBm also opens the hold diode, so the kick is fed
 * through a switch that a second comparator opens only at or above the onset. It copies the main
 * comparator's ratios at a quarter of its input's gate area, and its output carries only the
-* switch's gate, so it falls within a few ns where the trip node needs some 30 ns.
+* switch's gate, about a tenth of the trip node's load, so it falls well ahead of the trip node.
 * same ratio as the main input, 0.57 um2 of gate on the tap
 xarm_input arm tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * same current as the main limit, about 0.3 uA at onset
@@ -62,7 +62,7 @@ xenable armed arm rail rail sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 ad=1.22 as=
 * hold return
 * Without a path down, every overshoot leaves the hold node high, and the kick fades over a few
 * modulation slots. Two diodes to vss pull it back, fast while it sits high and with about 4 nA
-* at 1.2 V, which the kick copies into the idle current.
+* at 1.2 V.
 * short for a quick return, as 16 um ones let the kick fade at tt
 xsink1 hold hold sink vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsink2 sink sink vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42

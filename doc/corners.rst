@@ -128,3 +128,72 @@ What the crossings found
 - The clamp's margin, the bit rates and the modulation depth hold at every crossing. The depth is
   lowest with slow devices and high capacitance (25.0% at slow_cold_high, the same as at slow_cold,
   since the rail comes from the carrier and not from the corner's supply).
+
+Tank plates tuned at +3 dBm
+---------------------------
+
+The tank's resonance depends on the rectifier's state. While the first stage conducts, for part of
+every carrier cycle, its devices add capacitance that a small-signal run with the rectifier off
+does not see. The MIM capacitance also moves by about 11.5% between its corners, so we tune the
+plate length for the best lowest rail over the corners that pull the tank apart: slow_cold and
+fast_passives_high (MIM high) against slow_passives_low (MIM low), with tt and fast_hot checked at
+the chosen length.
+
+Each point below is one run of the rail testbench at +3 dBm on the extracted core (``signoff sim
+signoff/crossings.toml rail --corner NAME --at pin_dbm=3 --at tmax=25p``), after ``make extract``
+at that plate length, with the clamp and testbench of commit 4b0fed7. The lowest rail is taken from
+2 us, the peak over the run. The step is 25 ps, because the trapezoidal rule resonates the tank
+0.87% low at 50 ps and 0.22% low at 25 ps, and that shift moves the optimum by about 0.1 um. Each
+run took about 640 s of CPU time.
+
+.. list-table:: Lowest rail from 2 us (peak), +3 dBm, extracted core, 25 ps
+   :header-rows: 1
+
+   * - Plates
+     - slow_cold
+     - slow_passives_low
+     - fast_passives_high
+     - tt
+     - fast_hot
+   * - 20.2 um
+     - 1.143 V (1.234 V)
+     - 0.806 V (1.058 V)
+     - 0.887 V (0.987 V)
+     -
+     -
+   * - 20.3 um
+     - 1.100 V (1.210 V)
+     - 0.875 V (1.104 V)
+     - 0.860 V (0.969 V)
+     - 1.175 V (1.384 V)
+     - 1.007 V (1.108 V)
+   * - 20.4 um
+     -
+     -
+     - 0.830 V (0.951 V)
+     -
+     -
+
+slow_passives_low gains about 0.69 V per um of plate and fast_passives_high loses about 0.27 V per
+um, so the two cross near 20.28 um at about 0.864 V, and no length holds 0.9 V at both. We draw
+20.3 um, where fast_passives_high is lowest at 0.860 V, 40 mV short of 0.9 V, and slow_passives_low
+reads 0.875 V. slow_cold, tt and fast_hot hold 0.9 V with room. fast_hot was not swept, since in
+earlier runs at 50 ps with the ungated kick its lowest rail moved by only 6 mV between 20.0 and
+20.75 um. Both passive crossings stay
+open with these figures.
+
+The shunt's charge over the frame (from 2 us to the end of the run) shows that the clamp acts at
++3 dBm only where the rail passes its onset: 344 pC at tt, 5.8 pC at fast_hot, and 0.07 pC or less
+at slow_cold and at both passive crossings.
+
+At +10 dBm, with the 50 ps step of CI, the 20.3 um plates give peaks of 1.564, 1.532 and 1.324 V
+(tt, slow_cold, fast_hot), against 1.546, 1.513 and 1.303 V with 20.75 um plates and the ungated
+kick. The lowest rail at fast_hot there is 0.921 V. The drawn core at 20.3 um passes DRC, LVS
+and extraction (``signoff run signoff/core.toml``, SIGNOFF PASS), with a modulation depth of 69.7%
+at slow_cold on the extracted core alone.
+
+The resonance testbench of the core (``signoff/core.toml``) prints two frequencies: the small-signal
+one with the rectifier off and the rail held at 1.3 V, and the working one, timed over the first
+three cycles of the ring-down after a +3 dBm drive is cut, with the rail held at 1.2 V and a
+12.5 ps step. With 20.3 um plates at tt they are 1048.5 and 1047.7 MHz. The transient costs about
+3 s of CPU time.

@@ -251,6 +251,17 @@ Shunt on the rectifier output (not taken in yet)
     51.8 deg. The power testbench then read 12.65 uW at tt against 2.2 uW, which is not explained, so
     the repair is not in the design.
 
+Kick path drained the store below the onset
+    The kick answered the rail's slope and not its level, so every recharge after a switch-off edge
+    at +3 dBm lifted the shunt gate, although the rail never reached the onset. On the extracted
+    core with 20.2 um plates at fast_passives_high (rail testbench, +3 dBm, 50 ps) the lowest rail
+    from 2 us was 0.763 V with the clamp and 0.870 V without it. The kick device is now fed through
+    a PMOS switch that a second comparator, a small copy of the first on the same tap, opens only at
+    or above the onset. With 20.75 um plates at fast_passives_high the shunt's charge over the frame
+    fell from 3.04 to 2.25 pC and the lowest rail rose from 0.628 to 0.631 V (runs before and after
+    commit 4b0fed7). The rail there is mostly held down by the tank's tuning (Crossings document,
+    Tank plates tuned at +3 dBm).
+
 Power-on reset
 --------------
 
@@ -530,6 +541,14 @@ Resonance moved by extraction
     With 21.9 um plates the extracted tank resonated at 1014.5 MHz with the bench coil at tt, against
     1049.8 MHz for the schematic without wire loads. The plates are now 20.75 um, which gives
     1038.5 MHz on the extracted core with the wider switch (resonance testbench, tt).
+
+Tank tuned on a small-signal run
+    The 20.75 um plates centred the small-signal resonance at tt with the rectifier off. At +3 dBm
+    the conducting first stage adds capacitance, and at slow_cold the MIM is 11.5% high, so the rail
+    there fell to 0.654 V (rail testbench, extracted core, 50 ps). The plates are now tuned from the
+    rail testbench at +3 dBm and 25 ps for the best worst corner, which puts them at 20.3 um (Crossings
+    document, Tank plates tuned at +3 dBm). The passive crossings pull in opposite directions and
+    both stay under 0.9 V (0.875 and 0.860 V).
 
 Modulation depth at slow_cold on the extracted core
     With the plates retuned to 20.75 um and the 48 um switch, the extracted core gave 18.5% at

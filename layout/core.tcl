@@ -8,8 +8,8 @@ file mkdir $out_dir
 set switch_fingers 8
 set switch_w 12
 
-# Tank plate length, the value retuned after extraction
-set tank_l 20.75
+# Tank plate length, tuned from the rail at +3 dBm on the extraction
+set tank_l 20.3
 
 # drawing helpers
 # Every coordinate carries a um suffix and Magic stays in internal units, because the kit's
