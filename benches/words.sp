@@ -37,6 +37,8 @@ rstrobe strobe 0 1meg
 * side of a clock edge, so the cells get the tighter truncation-error control. The control section
 * sets it, since .options takes no parameters. Even so, a 2 ns step misreads the cells at fast_hot
 * from a 1.2 V rail, so the fast_hot row sets 0.5 ns.
+* KLU took a quarter off the read of word 00 at tt, with the same bits and rate.
+.options klu
 .tran {tmax} {ceiling} 0 {tmax} uic
 .csparam ceiling={ceiling}
 .csparam threshold={rail_v/2}
