@@ -29,9 +29,10 @@ meas tran peak_v max v(rail)
 meas tran min_v min v(rail) from=2u
 
 * shunt charge over the frame
+* A charge of -1 C is out of reach, so it marks a measure that failed.
 let shunt_charge = -1
 meas tran shunt_charge integ i(vshunt) from=2u > /dev/null
-if shunt_charge < 0
+if shunt_charge < -0.5
   echo "rail: shunt charge not measured"
 else
   let shunt_charge_pc = shunt_charge*1e12
