@@ -16,7 +16,7 @@ MODEL_RUNS := build/signoff/tag.sim.model/spec/model
 
 .PHONY: all tag carrier-cells sequencer-supply words test check layout extract model sweep-power plots clean
 
-all: build/sequencer.spice
+all: build/sequencer.spice build/sequencer_cosim.vvp
 
 # The routed sequencer from the stock OpenROAD flow
 build/sequencer.spice: rtl/sequencer.sv $(wildcard flow/*)
@@ -27,7 +27,7 @@ build/sequencer_cosim.vvp: benches/sequencer_cosim.sv rtl/sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ benches/sequencer_cosim.sv rtl/sequencer.sv
 
-tag: all $(MERGED) build/sequencer_cosim.vvp
+tag: all $(MERGED)
 	signoff sim signoff/tag.toml tag --corner $(call corner_name,$(CORNER))
 
 # The carrier run with the sequencer's cells, outside CI, as a check on the co-simulated block
