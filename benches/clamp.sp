@@ -29,18 +29,14 @@ xclosed supply 0 clamp
 
 .control
 set num_threads=1
-setplot const
-let currents = vector(4)
-let currents[0] = 10u
-let currents[1] = 100u
-let currents[2] = 1m
-let currents[3] = 3.1m
-let worst = 1000
-let missing = 0
-let measured = 0
+set wr_singlescale
+set wr_vecnames
+
+* bias points from 10 uA to 3.1 mA, eighteen a decade, one block each in loop.txt for scripts/loop.tcl
+let points = 45
 let k = 0
-while k < 4
-  let target = currents[k]
+while k < points
+  let target = 10u*(310^(k/(points - 1)))
 
   * settle the source so that the clamp itself sinks the target current
   let drive = target + 1.3/@rsource[resistance]
@@ -58,49 +54,18 @@ while k < 4
   alter vinject ac = 1
   alter iinject ac = 0
   ac dec 40 1k 10g
-  let voltageloop = -v(senseout)/v(shuntin)
   set voltageplot = $curplot
   alter vinject ac = 0
   alter iinject ac = 1
   ac dec 40 1k 10g
-  let currentloop = i(vinject)/(i(vinject) - 1)
-  let loop = ({$voltageplot}.voltageloop*currentloop - 1)/({$voltageplot}.voltageloop + currentloop + 2)
-  let gaindb = db(loop)
-  let phase = 180*cph(loop)/pi
-
-  * the sentinels survive a failed measure, so a missing crossing cannot pass as an old value
-  let crossphase = 1000
-  let peakgain = 1000
-  meas ac crossphase find phase when gaindb=0 fall=1 > /dev/null
-  meas ac peakgain max gaindb > /dev/null
-  if crossphase > 999
-    * a loop that never reaches unity gain (the shunt still off at this current) has no margin
-    * to lose; any other missing crossing is a broken measurement
-    if peakgain < 0
-      echo "clamp: loop gain stays below unity at $&target A, nothing to measure"
-    else
-      echo "clamp: no unity-gain crossing at $&target A"
-      let missing = 1
-    end
-  else
-    let measured = measured + 1
-    * cph unwraps the phase, so the margin is folded into plus or minus 180 deg
-    let margin = 180 + crossphase
-    let margin = margin - 360*floor((margin + 180)/360)
-    echo "clamp: margin $&margin deg at $&target A"
-    if margin < worst
-      let worst = margin
-    end
-  end
+  let vx = {$voltageplot}.v(shuntin)
+  let vy = {$voltageplot}.v(senseout)
+  let bias = frequency*0 + target
+  wrdata loop.txt vx vy i(vinject) bias
+  set appendwrite
   let k = k + 1
 end
-
-if missing > 0 or measured < 1
-  echo "clamp: margin not measured"
-  echo "phase_margin_deg = -1"
-else
-  echo "phase_margin_deg = $&worst"
-end
+unset appendwrite
 
 * onset at 1 uA, the current drawn at 1.2 V with the shunt included (idle below the onset), and the
 * rail at 3.1 mA, all that the rectifier gives at +10 dBm

@@ -60,28 +60,27 @@ xarm_cascode arm tap arm_limit rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.6 ad=
 xenable armed arm rail rail sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 ad=1.22 as=1.22 pd=8.98 ps=8.98
 
 * hold return
-* Without a path down, every overshoot leaves the hold node high, and the kick fades over a few
-* modulation slots. Two diodes to vss pull it back, fast while it sits high and with about 4 nA
-* at 1.2 V.
-* short for a quick return, as 16 um ones let the kick fade at tt
-xsink1 hold hold sink vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsink2 sink sink vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The two diodes set the hold diode's standing current, some 50 nA at the knee at tt, so that the
+* hold node sits a threshold below the rail and follows the droop of a modulation slot. With less
+* current the node stays high after the slot, the diode is still off when the rail recovers, and
+* the kick comes too late to catch the rise after a switch-off edge at +10 dBm. The standing
+* current also makes the kick path a feedforward around the comparator, which the loop's margin
+* relies on at low shunt currents.
+xsink1 hold hold sink vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink2 sink sink vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * kick limit
 * The follower lets the kick lift the gate no higher than a threshold below the rail. A slow
 * dead-rail start at slow_cold also opens the hold diode, and the gate then stays below the
 * shunt's threshold until the rail has passed about 0.9 V.
-* wide, so its own drop costs little gate swing at +10 dBm
-xfollow kick rail gate vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 4 um passes the kick's 100 uA with little drop and keeps its source off the gate node
+xfollow kick rail gate vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * compensation
 * The Miller capacitor slows the turn-on and turn-off by its charge on sub-uA currents, so it is
 * only as large as a 45 degree margin needs with some room.
-* about 28 fF, for 47 deg at tt with the rectifier's store and output resistance as the load
-xmiller trip gate sky130_fd_pr__cap_mim_m3_1 w=12 l=1
-* The rail-to-gate capacitor is kept small. It pushes the gate in phase with the rail and costs
-* margin, and the kick path catches a fast rail edge.
-xedge rail gate sky130_fd_pr__cap_mim_m3_1 w=2 l=1.25
+* about 31 fF, for 47 deg at tt with the rectifier's store and output resistance as the load
+xmiller trip gate sky130_fd_pr__cap_mim_m3_1 w=13.5 l=1
 .ends clamp_sense
 
 .subckt clamp_shunt gate rail vss

@@ -83,10 +83,10 @@ Results
      - 0.887 us and 0
    * - ``clamp`` phase margin, on the rectifier's store
      - at least 45 deg
-     - 58.9 deg
-     - 73.9 deg
-     - 51.8 deg
-     - 75.7 deg
+     - 53.7 deg
+     - 56.7 deg
+     - 47.0 deg
+     - 63.0 deg
    * - ``mod`` depth at +3 dBm, extracted core with the clamp
      - at least 20%
      - 25.0%
@@ -101,7 +101,8 @@ Results
      - 3 (missed)
 
 The clamp figures come from its testbench with the rectifier's store and output resistance as the
-load and the Miller capacitor widened to about 28 fF. The rate and startup figures at slow_cold_high and slow_passives_low come from the oscillator with
+load, 45 currents from 10 uA to 3.1 mA and the corrected current-injection ratio, on the clamp with
+the 13.5 um Miller capacitor and the biased kick path (design failures document, Clamp). The rate and startup figures at slow_cold_high and slow_passives_low come from the oscillator with
 lvt units and the rate testbench that stops at 18 us. The other rate figures come from the rate
 testbench before it was shortened. The modulation testbench ran on the extracted core with the
 96 um switch (commit 8327758 with the testbench body shared by both modulation testbenches). The
@@ -186,9 +187,9 @@ The shunt's charge over the frame (from 2 us to the end of the run) shows that t
 +3 dBm only where the rail passes its onset: 344 pC at tt, 5.8 pC at fast_hot, and 0.07 pC or less
 at slow_cold and at both passive crossings.
 
-At +10 dBm, with the 50 ps step of CI, the 20.3 um plates give peaks of 1.564, 1.532 and 1.324 V
-(tt, slow_cold, fast_hot), against 1.546, 1.513 and 1.303 V with 20.75 um plates and the ungated
-kick. The lowest rail at fast_hot there is 0.921 V. The drawn core at 20.3 um passes DRC, LVS
+At +10 dBm, with the 50 ps step of CI, the 20.3 um plates gave peaks of 1.564, 1.532 and 1.324 V
+(tt, slow_cold, fast_hot) with the clamp of commit 4b0fed7. The present clamp's peaks are in the
+section below. The drawn core at 20.3 um passes DRC, LVS
 and extraction (``signoff run signoff/core.toml``, SIGNOFF PASS), with a modulation depth of 69.7%
 at slow_cold on the extracted core alone.
 
@@ -197,3 +198,41 @@ one with the rectifier off and the rail held at 1.3 V, and the working one, time
 three cycles of the ring-down after a +3 dBm drive is cut, with the rail held at 1.2 V and a
 12.5 ps step. With 20.3 um plates at tt they are 1048.5 and 1047.7 MHz. The transient costs about
 3 s of CPU time.
+
+Rail at +10 dBm over temperature
+--------------------------------
+
+The rail must stay at or below 1.6 V at +10 dBm over the whole 0 to 70 C range, while the locked
+corners put slow devices only in the cold and fast devices only in the heat. The clamp's knee is
+highest with typical devices in the cold, so the rail testbench was run once at +10 dBm with each
+kind of device at both ends of the range (``signoff sim signoff/tag.toml rail --corner NAME --at
+pin_dbm=10 --at temp=T``, extracted core, 50 ps). The ss and ff runs keep the passives of
+slow_cold and fast_hot.
+
+.. list-table:: Highest rail at +10 dBm, present clamp
+   :header-rows: 1
+
+   * - Devices
+     - 0 C
+     - 27 C
+     - 70 C
+   * - tt
+     - 1.555 V
+     - 1.488 V
+     - 1.385 V
+   * - ss
+     - 1.517 V
+     -
+     - 1.379 V
+   * - ff
+     - 1.497 V
+     -
+     - 1.277 V
+
+Typical devices at 0 C give the highest peak, and the own row ``rail_peak_10dbm_cold`` runs that
+case in CI. The same runs of the clamp before its kick path was biased (design failures document,
+Peak at +10 dBm with typical devices in the cold) read 1.630 V there, over the limit.
+
+With the present clamp the rail testbench at +3 dBm and 25 ps gives a lowest rail of 0.875 V at
+slow_passives_low and 0.857 V at fast_passives_high (0.875 and 0.860 V before), and the shunt's
+charge over the frame stays at 0.1 pC or less at both.

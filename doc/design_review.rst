@@ -206,8 +206,8 @@ the carrier run timed.
      - Minor
      - The testbench now feeds the clamp through 1.6 kohm, the rectifier's output resistance near
        10 uA (from runs of the core alone), into the rectifier's own store of ten 100/20 MOS
-       capacitors. That lowered the margin to 40.9 deg at tt, and a Miller capacitor of about
-       28 fF instead of 16 fF brings it back to 47.2 deg (design failures document, Clamp).
+       capacitors. The margin on that load is 47.3 deg at tt (design failures document, Clamp,
+       Margin read with a sign error).
      - ``clamp`` (clamp_stability at every corner, and at the crossings outside CI)
    * - The rectifier leaves out the deep n-well to substrate diode.
      - Minor
@@ -295,7 +295,32 @@ on the new node.
      - Short decks of the rail testbench
 
 The repair keeps the rectifier output at 1.704, 1.573 and 1.465 V at +10 dBm (tt, slow_cold,
-fast_hot) with the rail peak at 1.575, 1.504 and 1.324 V, and the clamp's margin at 51.8, 65.2 and
-74.3 deg (schematic runs of the rail and clamp testbenches). It is not in the design because of the
+fast_hot) with the rail peak at 1.575, 1.504 and 1.324 V (schematic runs of the rail testbench).
+The clamp's margin on that loop was read with the clamp testbench's old current ratio, which had a
+sign error, so it is not known. The repair is not in the design because of the
 unexplained power reading, so finding 16 stays open in ``signoff/pending``
 (``rectifier_overvoltage``).
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 33 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The clamp testbench's current-injection ratio had a sign error. Read right, the margin
+       was 40.5 deg at tt.
+     - Moderate
+     - Ratio corrected and tested on a known loop, 45 currents, kick path biased, Miller
+       capacitor 13.5 um.
+     - ``clamp`` (clamp_stability); ``tests/loop.test``
+   * - With typical devices at 0 C the rail peaked at 1.630 V at +10 dBm after a switch-off
+       edge.
+     - Serious
+     - The kick path's hold diode carries about 50 nA, so it follows the droop and re-trips
+       early: 1.555 V.
+     - ``rail`` (rail_peak_10dbm_cold)

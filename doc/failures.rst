@@ -262,6 +262,111 @@ Kick path drained the store below the onset
     commit 4b0fed7). The rail there is mostly held down by the tank's tuning (Crossings document,
     Tank plates tuned at +3 dBm).
 
+Margin read with a sign error
+    The clamp testbench formed the current-injection ratio as i/(i - 1), where i is the current
+    into the sense output through the injection source. The 1 A is injected on the shunt side, so
+    the current into the shunt gate is 1 - i and the ratio is i/(1 - i). The wrong sign overstates
+    the margin wherever the driver's output impedance is comparable to the shunt gate's, as it is
+    here. The testbench also took the worst of four currents, while at tt the margin dips between
+    10 and 100 uA. Read right, over 45 currents from 10 uA to 3.1 mA, the clamp had 40.5, 50.6 and
+    55.9 deg (tt, slow_cold, fast_hot), worst near 28 uA at tt, and 37.0 deg at tt and 0 C. The
+    margins given earlier in this document were read with the old ratio.
+
+    The testbench now writes both injections to a file, and ``scripts/loop.tcl`` forms the ratio
+    and the margin. Its test simulates a known loop (20 dB, poles at 159 kHz and 1.59 MHz, a
+    100 kohm driver into 1 pF) wired as in the testbench, which has 59.3 deg and which the old ratio
+    reads as 123.0 deg.
+
+    We tried four repairs of the margin, on scratch copies of the clamp testbench (23 currents)
+    and of the clamp edges testbench (rectifier stand-ins, ``signoff/crosscheck.toml``). The
+    table gives the committed testbenches' figures for the design before and after.
+
+    1. A wider Miller capacitor. 16 and 24 um gave 44.1 and 50.2 deg at tt, but the turn-off at
+       tt rose from 74 to 88 and 113 ns, more than a tenth.
+    2. A resistor of 1 to 6 Mohm in series with the Miller capacitor, for a zero near the rail's
+       pole. The margin fell to 30 deg and below. The Miller capacitor here works mostly as a
+       path from the rail, which the trip node follows through the pull-up's gate, into the shunt
+       gate, and the resistor cuts that path.
+    3. A capacitor of 7 to 14 um square from the trip node to vss, switched in by an lvt device on
+       the tap. It speeds both edges, but it anchors the trip node and removes the same path, and
+       the margin fell to 24.7 to 33.1 deg at tt.
+    4. More standing current in the kick path's hold diode (below, Peak at +10 dBm with typical
+       devices in the cold) and the Miller capacitor at 13.5 um. The biased kick path is a
+       feedforward from the rail into the shunt gate, and it lifts the margin at low currents.
+       This is in the design, with the follower at 4 um and without the rail-to-gate capacitor.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Run
+         - Corner
+         - Before
+         - After
+       * - ``clamp`` margin
+         - tt, slow_cold, fast_hot
+         - 40.5, 50.6, 55.9 deg
+         - 47.3, 53.7, 56.7 deg
+       * - ``clamp`` onset
+         - tt, slow_cold, fast_hot
+         - 1.267, 1.288, 1.068 V
+         - 1.265, 1.288, 1.047 V
+       * - ``clamp`` current at 1.2 V
+         - tt
+         - 276 nA
+         - 302 nA
+       * - ``clamp_edges`` turn-off
+         - tt, slow_cold, fast_hot
+         - 74.0, 136.4, 89.1 ns
+         - 78.0, 147.2, 92.4 ns
+
+    The margin with typical devices at 0 C is 42.9 deg after the change (a run of the clamp
+    testbench outside CI), under 45 deg. No row judges that case.
+
+Peak at +10 dBm with typical devices in the cold
+    With typical devices at 0 C the clamp's knee is at its highest (3.1 mA at 1.315 V, against
+    1.275 V at 27 C, clamp testbench), and the rail testbench at +10 dBm peaked at 1.630 V, 60 ns after the last
+    switch-off edge. No testbench ran that case, since the locked corners put slow devices in the
+    cold. While the switch is on, the rail droops by about 0.15 V and the shunt lets go. The hold
+    node of the kick path sits on two long diodes that carry about 4 nA, so it stays where the
+    higher rail left it, and when the rail recovers at about 10 mV/ns the hold diode conducts only
+    once the rail has climbed some 0.3 V. The kick then comes together with the comparator, too
+    late. Two 2/0.5 um diodes carry about 50 nA at the knee at tt, so the hold node follows the droop
+    and the kick acts early in the recovery. The case is kept as the own row
+    ``rail_peak_10dbm_cold``.
+
+    .. list-table:: Rail testbench, highest rail at +10 dBm, extracted core, 50 ps
+       :header-rows: 1
+
+       * - Devices and temperature
+         - Before
+         - After
+       * - tt, 0 C
+         - 1.630 V
+         - 1.555 V
+       * - tt, 27 C
+         - 1.564 V
+         - 1.488 V
+       * - tt, 70 C
+         - 1.447 V
+         - 1.385 V
+       * - ss, 0 C (slow_cold)
+         - 1.532 V
+         - 1.517 V
+       * - ss, 70 C
+         - 1.438 V
+         - 1.379 V
+       * - ff, 0 C
+         - 1.554 V
+         - 1.497 V
+       * - ff, 70 C (fast_hot)
+         - 1.324 V
+         - 1.277 V
+
+    The ss and ff runs keep the passives of slow_cold and fast_hot. On the clamp edges testbench
+    the highest rail after the switch-off edges fell from 1.642 to 1.562 V at tt and 0 C. The
+    lowest rail of the rail testbench at +10 dBm and fast_hot, which no row judges, is 0.917 V
+    (0.921 V before).
+
 Power-on reset
 --------------
 

@@ -24,8 +24,8 @@ sequencer is SystemVerilog in `rtl/`. It goes through the stock OpenROAD flow (`
 testbenches simulate the routed design, written out by `write_cdl`, as the kit's transistor
 netlists. `model/tag_model.sv` is a timed real-number model of the whole tag for the implant
 chip's simulations, with the RTL inside it. The testbenches in `benches/` are plain ngspice decks,
-and the bit reader, the model's fits and the plots are Tcl in `scripts/`. The datasheet
-(`doc/datasheet.rst`) gives the macro's figures and curves.
+and the bit reader, the clamp's loop-gain reader, the model's fits and the plots are Tcl in
+`scripts/`. The datasheet (`doc/datasheet.rst`) gives the macro's figures and curves.
 
 ![Drawn core](doc/core_layout.png)
 
