@@ -5,9 +5,9 @@ The three locked corners put slow devices at the low rail and in the cold, and f
 high rail and in the heat, with the passives moving the same way. The ranges also allow the
 crossings below, which ``signoff/crossings.toml`` adds as corners for runs outside CI. Each block's
 shortest testbench was run once at each of them with ``signoff sim signoff/crossings.toml BENCH
---corner NAME`` on schematic netlists. The POR, clamp and start-up runs use commit 4611acc. The
-words and rate runs use the commit before it (7d48155), whose oscillator, ROM and logic are the
-same.
+--corner NAME`` on schematic netlists. The POR and start-up runs use commit 4611acc, and the
+words and rate runs the commit before it (7d48155), whose oscillator, ROM and logic are the same.
+The clamp runs use commit 53be099.
 
 .. list-table::
    :header-rows: 1
@@ -206,8 +206,8 @@ The rail must stay at or below 1.6 V at +10 dBm over the whole 0 to 70 C range, 
 corners put slow devices only in the cold and fast devices only in the heat. The clamp's knee is
 highest with typical devices in the cold, so the rail testbench was run once at +10 dBm with each
 kind of device at both ends of the range (``signoff sim signoff/tag.toml rail --corner NAME --at
-pin_dbm=10 --at temp=T``, extracted core, 50 ps). The ss and ff runs keep the passives of
-slow_cold and fast_hot.
+pin_dbm=10 --at temp=T``, extracted core, 50 ps, commit 53be099). The ss and ff runs keep the
+passives of slow_cold and fast_hot. Each run took about 6 minutes of CPU time.
 
 .. list-table:: Highest rail at +10 dBm, present clamp
    :header-rows: 1
@@ -231,8 +231,9 @@ slow_cold and fast_hot.
 
 Typical devices at 0 C give the highest peak, and the own row ``rail_peak_10dbm_cold`` runs that
 case in CI. The same runs of the clamp before its kick path was biased (design failures document,
-Peak at +10 dBm with typical devices in the cold) read 1.630 V there, over the limit.
+Peak at +10 dBm with typical devices in the cold, commit 000b51d) read 1.630 V there, over the
+limit.
 
-With the present clamp the rail testbench at +3 dBm and 25 ps gives a lowest rail of 0.875 V at
-slow_passives_low and 0.857 V at fast_passives_high (0.875 and 0.860 V before), and the shunt's
-charge over the frame stays at 0.1 pC or less at both.
+With the present clamp (commit 53be099) the rail testbench at +3 dBm and 25 ps gives a lowest
+rail of 0.875 V at slow_passives_low and 0.857 V at fast_passives_high (0.875 and 0.860 V
+before), and the shunt's charge over the frame stays at 0.1 pC or less at both.

@@ -279,7 +279,8 @@ Margin read with a sign error
 
     We tried four repairs of the margin, on scratch copies of the clamp testbench (23 currents)
     and of the clamp edges testbench (rectifier stand-ins, ``signoff/crosscheck.toml``). The
-    table gives the committed testbenches' figures for the design before and after.
+    table gives the committed testbenches' figures for the design before and after (commits
+    000b51d and 53be099).
 
     1. A wider Miller capacitor. 16 and 24 um gave 44.1 and 50.2 deg at tt, but the turn-off at
        tt rose from 74 to 88 and 113 ns, more than a tenth.
@@ -334,7 +335,7 @@ Peak at +10 dBm with typical devices in the cold
     and the kick acts early in the recovery. The case is kept as the own row
     ``rail_peak_10dbm_cold``.
 
-    .. list-table:: Rail testbench, highest rail at +10 dBm, extracted core, 50 ps
+    .. list-table:: Rail testbench, highest rail at +10 dBm, extracted core, 50 ps, commits 000b51d and 53be099
        :header-rows: 1
 
        * - Devices and temperature
