@@ -102,12 +102,14 @@ Results
 
 The clamp figures come from its testbench with the rectifier's store and output resistance as the
 load, 45 currents from 10 uA to 3.1 mA and the corrected current-injection ratio, on the clamp with
-the 13.5 um Miller capacitor and the biased kick path (design failures document, Clamp). The rate and startup figures at slow_cold_high and slow_passives_low come from the oscillator with
-lvt units and the rate testbench that stops at 18 us. The other rate figures come from the rate
-testbench before it was shortened. The modulation testbench ran on the extracted core with the
-96 um switch (commit 8327758 with the testbench body shared by both modulation testbenches). The
-rail testbench was not run at the crossings. The POR's figures are from its netlist after the fix
-below. The runs took about 20 minutes of CPU time in all.
+the 13.5 um Miller capacitor and the biased kick path (design failures document, Clamp). The rate
+and startup figures at slow_cold_high and slow_passives_low come from the oscillator with lvt units
+and the rate testbench that stops at 18 us. The other rate figures come from the rate testbench
+before it was shortened. The modulation testbench ran on the extracted core with the 96 um switch
+(commit 8327758 with the testbench body shared by both modulation testbenches). The rail testbench
+ran at the two passive crossings, with the figures in the sections below. The POR's figures are
+from its netlist after the fix below. The runs of the table took about 20 minutes of CPU time in
+all.
 
 What the crossings found
 ------------------------
@@ -126,6 +128,23 @@ What the crossings found
   left its PMOS copy too little headroom, and the boost let go away from the line's final level.
   With lvt units and reference it gives 0.922 and 0.861 us there (design failures document,
   Oscillator).
+- **The rail misses 0.9 V at both passive crossings** at +3 dBm: the rail testbench gives a lowest
+  rail of 0.875 V at slow_passives_low and 0.857 V at fast_passives_high (section Rail at +10 dBm
+  over temperature, last paragraph). The tank's tuning holds the rail down there (section Tank
+  plates tuned at +3 dBm). Open in ``signoff/pending`` under ``crossings``.
+- **The start fails by more with the sequencer's flip-flop on mod.** The rail testbench drives mod
+  from an ideal source that holds it at vss until the first slot. With mod driven instead by the
+  sequencer's output flip-flop (sky130_fd_sc_hd__dfrtp_1, held in reset by the POR) at
+  slow_passives_low, +3 dBm and 25 ps, the rail is 0.627 V at 2 us and 0.780 V at 3 us, against
+  0.918 V at 2 us with mod held at vss. On a low rail the flip-flop cannot hold mod low, and the
+  core couples the rectifier's nodes onto it. mod sits up to 0.27 V above the rail in the first
+  microsecond and near 0.57 V until 2.5 us, so the store's isolation device, whose gate it is,
+  conducts little, and the rectifier's output stands 0.43 V above the rail at 2 us. These are
+  scratch runs of the rail testbench of commit 53be099, with that one change and with mod, the
+  rectifier's output and the rail written out. The carrier run with the sequencer's cells, which
+  would show the same start with the routed netlist, does not run at slow_passives_low: ngspice
+  stops on a negative Pclm in the hvt PFET of the hold-repair delay cell
+  (sky130_fd_sc_hd__dlygate4sd3_1). Both are open in ``signoff/pending`` under ``crossings``.
 - The clamp's margin, the bit rates and the modulation depth hold at every crossing. The depth is
   lowest with slow devices and high capacitance (25.0% at slow_cold_high, the same as at slow_cold,
   since the rail comes from the carrier and not from the corner's supply).

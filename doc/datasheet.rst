@@ -40,7 +40,8 @@ Pins
      - the coil's terminals. The tank, the rectifier and the switch sit across them.
    * - ``rail``
      - supply out
-     - the rectified and clamped rail, for the macro's own blocks and a light load
+     - the rectified and clamped rail, for the macro's own blocks; the figures hold with no other
+       load
    * - ``vss``
      - ground
      - the substrate and the tank's common return
@@ -67,8 +68,9 @@ Pins
 
 A frame has eight slots: a start bit (1), D5 to D0, and a stop bit (0). A 1 turns the switch on,
 which lowers the tank amplitude. The pins are registered on the edge into the stop slot, so a pin
-that moves mid-frame never mixes two words or two rates, and the first frame after reset already
-carries the word and rate that the pins select.
+that moves mid-frame never mixes two words. A new rate takes effect from the stop slot of the frame
+in which it is registered. The first frame after reset already carries the word and rate that the
+pins select.
 
 Operating conditions
 --------------------

@@ -3,9 +3,10 @@
 // and slot 7 sends the stop bit while the ROM word line of the registered address is strobed.
 // The word is loaded into the shift register on the edge from slot 7 to slot 0. The address and rate
 // pins are registered once a frame, on the edge into slot 7, and the word line is decoded from the
-// registered pair, so a pin that moves mid-frame never mixes two words or two rates. Reset is released
-// in step with clk and leaves the counter in slot 6, so the first edge enters slot 7 and reads the pins
-// before the first word goes out.
+// registered pair, so a pin that moves mid-frame never mixes two words. A new rate takes effect from
+// the stop slot of the frame in which it is registered. Reset is released in step with clk and leaves
+// the counter in slot 6, so the first edge enters slot 7 and reads the pins before the first word
+// goes out.
 module sequencer (
     input  logic       clk,
     input  logic       rst_n,
