@@ -73,7 +73,7 @@ xsink2 sink sink vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 p
 * The follower lets the kick lift the gate no higher than a threshold below the rail. A slow
 * dead-rail start at slow_cold also opens the hold diode, and the gate then stays below the
 * shunt's threshold until the rail has passed about 0.9 V.
-* 4 um passes the kick's 100 uA with little drop and keeps its source off the gate node
+* 4 um passes the kick's 100 uA and adds little junction to the gate node
 xfollow kick rail gate vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * compensation

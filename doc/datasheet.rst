@@ -98,7 +98,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from one ``.ci/run`` on a clean clone of commit 4e2150d, except where a row names
+The figures come from one ``.ci/run`` on a clean clone of commit 1162322, except where a row names
 another run. The netlist column says what was simulated: E for the extracted core with the other
 blocks as schematics, S for schematics alone, M for the model.
 
@@ -116,42 +116,49 @@ blocks as schematics, S for schematics alone, M for the model.
    * - Lowest rail from 2 us, +3 dBm, carrier run with word 00 at 1 MHz
      - at least 0.9 V
      - E
-     - 1.174 V
-     - no figure (no frame; 0.057 V at 2 us)
-     - 1.004 V
+     - 1.177 V
+     - 1.133 V
+     - 1.007 V
      - rail_settled_min
    * - Highest rail from 2 us, same run
      - at most 1.6 V
      - E
-     - 1.231 V
-     - no figure (0.494 V at 22 us)
-     - 1.195 V
+     - 1.372 V
+     - 1.216 V
+     - 1.105 V
      - rail_settled_max
    * - Word 110101 read at the coil, same run (bit errors)
      - 0
      - E
      - 0
-     - no frame
+     - 0
      - 0
      - word_carrier
    * - Bit rate in the carrier run
      -
      - E
-     - 908 kHz
-     -
-     - 1127 kHz
+     - 913.9 kHz
+     - 745.5 kHz
+     - 1129 kHz
      -
    * - Highest rail at +10 dBm
      - at most 1.6 V
      - E
-     - 1.546 V
-     - 1.513 V
-     - 1.303 V
+     - 1.488 V
+     - 1.517 V
+     - 1.277 V
      - rail_peak_10dbm
+   * - Highest rail at +10 dBm, typical devices at 0 C
+     - at most 1.6 V
+     - E
+     - 1.555 V
+     -
+     -
+     - rail_peak_10dbm_cold
    * - Lowest rail from 2 us at 0 dBm (stretch)
      - at least 0.9 V
      - E
-     - 0.997 V
+     - 1.056 V
      -
      -
      - rail_0dbm
@@ -159,27 +166,27 @@ blocks as schematics, S for schematics alone, M for the model.
      -
      - E
      - 1.272 V
-     - 1.079 V
+     - 1.213 V
      - 1.086 V
      -
    * - Modulation depth at +3 dBm, core with the clamp
      - at least 20%
      - E
-     - 83.9%
-     - 24.6%
-     - 79.8%
+     - 84.0%
+     - 68.8%
+     - 79.4%
      - mod_depth
    * - Modulation depth at +3 dBm, drawn core alone
      - at least 20%
      - E
-     - 88.8%
-     - 26.5%
-     - 84.5%
+     - 89.5%
+     - 69.7%
+     - 80.6%
      - mod_depth_extracted
    * - Load power from a 1.2 V rail at 1 MHz, less the shunt (stretch 3 uW)
      - at most 6 uW
      - E
-     - 2.35 uW
+     - 2.40 uW
      -
      -
      - load_power
@@ -228,23 +235,23 @@ blocks as schematics, S for schematics alone, M for the model.
    * - Clamp loop phase margin
      - at least 45 deg
      - S
-     - 47.2 deg
-     - 58.9 deg
-     - 73.9 deg
+     - 47.3 deg
+     - 53.7 deg
+     - 56.7 deg
      - clamp_stability
    * - Clamp onset (1 uA) and rail at 3.1 mA
      - 0.9 to 1.6 V, at most 1.6 V
      - S
-     - 1.268 and 1.275 V
+     - 1.265 and 1.275 V
      - 1.288 and 1.289 V
-     - 1.066 and 1.146 V
+     - 1.047 and 1.146 V
      - own rows
    * - Settled rail, model against transistors
      - at most 50 mV
      - M, E
-     - 0.87 mV
-     - 0.38 mV
-     - 10.40 mV
+     - 1.07 mV
+     - 14.44 mV
+     - 0.85 mV
      - model_agreement
 
 The words testbench reads all four words at both rates exactly from a bench rail at tt (E). The
@@ -254,10 +261,11 @@ hold slack at the slow (ss_n40C_1v28) and fast (ff_100C_1v65) Liberty views with
 Liberty goes no lower than 1.28 V, so the logic's function on a 0.9 V rail is shown by the
 transistor runs above.
 
-The carrier run steps at 100 ps, which warps the tank's resonance about 3.3% low. At tt a run of an
-earlier commit read the highest rail 133 mV under a 25 ps run, and at slow_cold the carrier run
-reads no frame (simulation-time document). The model testbench's reference runs at 25 ps, and it puts the settled rail at tt on the
-clamp's onset, 1.272 V.
+The carrier run steps at 25 ps, which resonates the tank 0.22% low, and co-simulates the
+sequencer's RTL with a stand-in for the cells' supply current and drive. Against 12.5 ps it reads
+the same bits at every corner, with the rails at slow_cold and fast_hot 15 to 33 mV apart
+(simulation-time document). The model testbench's reference also runs at 25 ps, and it puts the
+settled rail at tt on the clamp's onset, 1.272 V.
 
 Main curves
 -----------
@@ -273,17 +281,17 @@ The pictures are drawn by ``make plots`` (``scripts/plots.tcl``) from the record
 .. figure:: carrier_tt.png
 
    The carrier run at tt, extracted core, from a dead rail through the first frame of word 00 at
-   1 MHz (CI run of commit 4e2150d). The tank envelope dips for each 1 of 110101.
+   1 MHz (CI run of commit 1162322). The tank envelope dips for each 1 of 110101.
 
 .. figure:: rate_rail.png
 
    Bit rate against the rail at both settings: the oscillator's schematic at tt (markers) and the
-   model's fitted lines (model testbench at tt in the CI run of commit 4e2150d).
+   model's fitted lines (model testbench at tt in the CI run of commit 1162322).
 
 .. figure:: core_layout.png
 
    The drawn core: tank capacitor halves, the two rectifier stages with the store, and the switch
-   on the axis. DRC clean and LVS matched, 145,770 um2.
+   on the axis. DRC clean and LVS matched, 145,370 um2 (CI run of commit 1162322).
 
 Model
 -----
@@ -297,6 +305,6 @@ gives its equations, fits and agreement with the transistors.
 Open items
 ----------
 
-The slow_cold carrier rows, the carrier run's time step and the CI time stand open, with the
-other items of ``signoff/pending``. Only a ``signoff`` run that ends SIGNOFF PASS is signed off,
-and ``signoff/tag.toml`` ends SIGNOFF OPEN.
+Every row above is met, and both configurations end SIGNOFF PASS. The carrier run's time step, the
+CI time, the crossings and the other items of ``signoff/pending`` stand open. Only a ``signoff`` run
+that ends SIGNOFF PASS is signed off.

@@ -66,12 +66,10 @@ CPU time of each testbench
 --------------------------
 
 The table gives the run time of every testbench run in one ``.ci/run`` on a clean clone of commit
-a7d9399 on 8 cores, read from the ``rusage`` line at the end of each run's log (ngspice's elapsed
-time of the run, which equals its CPU time to within the load) and, for the command testbenches,
-from the times that they print. Nothing else heavy ran beside it but one ``make model`` for its
-first 14 minutes. The testbenches ran many at a time on the eight cores, which slows each of them:
-the rail testbench, whose circuit has not changed, took 525 to 592 s a run here against 337 to
-402 s in the CI run of commit 653dae8.
+1162322 on 8 cores, with nothing else running, read from the ``rusage`` line at the end of each
+run's log (ngspice's elapsed time of the run, which equals its CPU time to within the load) and,
+for the model testbench, from the times that it prints. The testbenches ran many at a time on the
+eight cores, which slows each of them somewhat.
 
 .. list-table::
    :header-rows: 1
@@ -80,67 +78,68 @@ the rail testbench, whose circuit has not changed, took 525 to 592 s a run here 
      - Runs
      - Time a run
      - Time in all
-   * - ``tag`` (carrier run, 100 ps)
+   * - ``tag`` (carrier run, 25 ps, co-simulated sequencer)
      - 3
-     - 2037 s (fast_hot), 2308 s (tt), 2702 s (slow_cold, to the 22 us ceiling)
-     - 7047 s
+     - 716 s (tt), 933 s (slow_cold), 632 s (fast_hot)
+     - 2281 s
+   * - ``rail``
+     - 5 (+10 dBm at the three corners and at tt and 0 C, 0 dBm at tt)
+     - 312 to 355 s
+     - 1658 s
    * - ``model`` (block fits, the model in Icarus and its 25 ps reference)
      - 3
-     - 631 to 674 s, of which the reference 364 to 389 s and the load fits 151 to 185 s
-     - 1972 s
+     - 440 to 445 s, of which the reference 262 to 271 s
+     - 1327 s
    * - ``words``
-     - 8
-     - 253 to 359 s (the 500 kHz reads take longest)
-     - 2393 s
-   * - ``rail``
-     - 4
-     - 525 to 592 s
-     - 2219 s
+     - 10
+     - 96 to 249 s
+     - 1285 s
    * - ``rate``
      - 36 (30 samples at tt, 3 corners, 3 at a 0.9 V rail)
-     - 17 to 24 s
-     - 730 s
-   * - ``power``
-     - 1
-     - 235 s
-     - 235 s
+     - 14 to 22 s
+     - 640 s
    * - ``startup``
      - 6 (each runs trap and gear)
-     - 4 to 40 s
-     - 122 s
-   * - ``flow`` (the stock OpenROAD flow)
+     - 5 to 44 s
+     - 142 s
+   * - ``power``
      - 1
-     - 101 s
-     - 101 s
-   * - ``por``
-     - 13
-     - 2 to 15 s
-     - 81 s
+     - 129 s
+     - 129 s
    * - ``mod``
      - 3
-     - 25 to 28 s
-     - 78 s
+     - 22 to 25 s
+     - 71 s
+   * - ``por``
+     - 13
+     - 2 to 10 s
+     - 60 s
+   * - ``clamp`` (45 currents)
+     - 3
+     - 7 to 19 s
+     - 35 s
    * - ``por_dip``
      - 3
-     - 4 s
-     - 12 s
-   * - ``clamp``
-     - 3
-     - 2 to 8 s
-     - 13 s
+     - 3 to 4 s
+     - 10 s
+   * - ``flow`` (the stock OpenROAD flow)
+     - 1
+     - 66 s of wall time, from the times of its run folder's files
+     - 66 s
    * - ``logic`` (Icarus)
      - 1
      - under 1 s
      - under 1 s
    * - the planted faults (``rate``, ``logic`` and ``clamp`` at their corners)
-     - 
-     - 
-     - 34 s (signoff's figure for the check)
+     -
+     -
+     - 31 s (signoff's figure for the check)
 
-In all, ``.ci/run`` took 2879 s of wall time and 14,645 s of user CPU time (244 minutes), which
+In all, ``.ci/run`` took 1229 s of wall time and 7,842 s of user CPU time (130.7 minutes), which
 includes the flow in ``make all``, Magic, the extraction and ``signoff/core.toml`` (DRC, LVS, the
-extraction, the modulation depth and its fault, about a minute in all). That is twice the aim of 120 minutes and stands open in
-``signoff/pending`` under ``cpu_budget``. The carrier runs are half of it.
+extraction, the modulation depth and its fault, under a minute in all). That is over the aim of
+120 minutes and stands open in ``signoff/pending`` under ``cpu_budget``. The carrier runs are
+about 29% of it.
 
 The routed sequencer adds to each carrier run. A 0.3 us window of the carrier run at fast_hot took
 39.1 s with the routed netlist (4595 equations) against 36.3 s with the plain Yosys netlist it

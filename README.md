@@ -96,8 +96,8 @@ corner's supply does not set it.
 
 ## Results
 
-All figures below come from one `.ci/run` on a clean clone of commit 4e2150d (both
-configurations, 2026-12-24). The RF core is simulated from its extraction, with the parallel
+All figures below come from one `.ci/run` on a clean clone of commit 1162322 (both
+configurations, 2026-12-25). The RF core is simulated from its extraction, with the parallel
 fingers merged, in every testbench that holds it: the carrier run and the rail, words, power,
 modulation and model testbenches (E in the table). Every other block is its schematic (S), and M is
 the model. signoff's own table calls every figure of `signoff/tag.toml` schematic, because that
@@ -106,51 +106,54 @@ reason.
 
 | Row | Limit | Netlist | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| Carrier run: word 110101 at the coil (bit errors) | 0 | E | 0 | no figure (no frame) | 0 | open (slow_cold) |
-| Carrier run: lowest rail from 2 us | at least 0.9 V | E | 1.174 V | no figure (0.057 V at 2 us) | 1.004 V | open (slow_cold) |
-| Carrier run: highest rail from 2 us | at most 1.6 V | E | 1.231 V | no figure (0.494 V at 22 us) | 1.195 V | open (slow_cold) |
-| Carrier run: bit rate | | E | 908 kHz | | 1127 kHz | |
-| Rail peak at +10 dBm | at most 1.6 V | E | 1.546 V | 1.513 V | 1.303 V | met |
-| Rail at 0 dBm from 2 us (stretch) | at least 0.9 V | E | 0.997 V | | | met |
+| Carrier run: word 110101 at the coil (bit errors) | 0 | E | 0 | 0 | 0 | met |
+| Carrier run: lowest rail from 2 us | at least 0.9 V | E | 1.177 V | 1.133 V | 1.007 V | met |
+| Carrier run: highest rail from 2 us | at most 1.6 V | E | 1.372 V | 1.216 V | 1.105 V | met |
+| Carrier run: bit rate | | E | 913.9 kHz | 745.5 kHz | 1129 kHz | |
+| Rail peak at +10 dBm | at most 1.6 V | E | 1.488 V | 1.517 V | 1.277 V | met |
+| Rail peak at +10 dBm, typical devices at 0 C (own row) | at most 1.6 V | E | 1.555 V | | | met |
+| Rail at 0 dBm from 2 us (stretch) | at least 0.9 V | E | 1.056 V | | | met |
 | Words from the bench rail, 4 words at 2 rates | 0 errors | E | 0 in all 8 reads | | | met |
+| Word 10 at 500 kHz from the bench rail (own rows) | 0 errors | E | | 0 (0.9 V rail) | 0 (1.2 V rail) | met |
 | Fast rate | 600 to 1400 kHz | S | 902.1 kHz | 666.3 kHz | 1331.7 kHz | met |
 | Slow rate | 300 to 700 kHz | S | 451.9 kHz | 337.7 kHz | 683.6 kHz | met |
 | Rate ratio, 30 mismatch samples | 1.9 to 2.1 | S | 1.944 to 2.047 | | | met |
-| Load power at 1.2 V, 1 MHz | at most 6 uW (stretch 3 uW) | E | 2.35 uW | | | met |
-| Modulation depth at +3 dBm, core with the clamp | at least 20% | E | 83.9% | 24.6% | 79.8% | met |
-| Modulation depth, extracted core alone (`signoff/core.toml`) | at least 20% | E | 88.8% | 26.5% | 84.5% | met |
+| Load power at 1.2 V, 1 MHz | at most 6 uW (stretch 3 uW) | E | 2.40 uW | | | met |
+| Modulation depth at +3 dBm, core with the clamp | at least 20% | E | 84.0% | 68.8% | 79.4% | met |
+| Modulation depth, extracted core alone (`signoff/core.toml`) | at least 20% | E | 89.5% | 69.7% | 80.6% | met |
 | Reset release after 90% of the rail, 0.5 us ramp | at most 1 us | S | 0.37 us | 0.83 us | 0.19 us | met |
 | Bias start-up, 0.5 us and 50 us ramps | at most 1 us | S | 0.75 us, 0 | 0.33 us, 0 | 0.59 us, 0 | met |
-| Clamp phase margin, on the rectifier's store | at least 45 deg | S | 47.2 deg | 58.9 deg | 73.9 deg | met |
-| Settled rail at +3 dBm, model against transistors | at most 50 mV | M, E | 0.87 mV | 0.38 mV | 10.40 mV | met |
+| Clamp phase margin, on the rectifier's store | at least 45 deg | S | 47.3 deg | 53.7 deg | 56.7 deg | met |
+| Settled rail at +3 dBm, model against transistors | at most 50 mV | M, E | 1.07 mV | 14.44 mV | 0.85 mV | met |
 | Logic testbench: failures, and unknown outputs after reset | 0 and 0 | RTL | 0 and 0 | | | met |
 | Flow: violations, setup and hold slack (5% derate) | 0, at least 0 ns | routed | 0, 59.35 ns, 0.0998 ns | | | met |
 | Rail at reset release, 0.5, 5 and 50 us ramps (own row) | at least 0.6 V | S | 0.72 V or more | 0.74 V or more | 0.71 V or more | met |
 | Rail at reset release after a dip to 0.3 V (own row) | at least 0.6 V | S | 1.20 V | 0.90 V | 1.60 V | met |
 | Rail at reset release, 50 us ramp to 0.9 V (own row) | at least 0.6 V | S | | | 0.70 V | met |
 | Fast and slow rate from a 0.9 V rail (own rows) | 600 to 1400 and 300 to 700 kHz | S | 812.0 and 407.6 kHz | 666.3 and 337.7 kHz | 1066.8 and 541.1 kHz | met |
-| Clamp onset at 1 uA (own row) | 0.9 to 1.6 V | S | 1.268 V | 1.288 V | 1.066 V | met |
+| Clamp onset at 1 uA (own row) | 0.9 to 1.6 V | S | 1.265 V | 1.288 V | 1.047 V | met |
 | Rail at which the clamp sinks 3.1 mA (own row) | at most 1.6 V | S | 1.275 V | 1.289 V | 1.146 V | met |
 
-The drawn core passes DRC and LVS and its area is 145,770 um2. All four planted faults are caught:
+The drawn core passes DRC and LVS and its area is 145,370 um2. All four planted faults are caught:
 the switch drawn with half its fingers (LVS), the oscillator with one mirror unit dropped (the fast
 rate), the clamp's lower sense diode drawn 1.6 um long (the rail at which the clamp sinks 3.1 mA,
-1.81 V at slow_cold), and the shift register sending D0 first (the logic testbench).
-`signoff/core.toml` ends SIGNOFF PASS and `signoff/tag.toml` SIGNOFF OPEN.
+1.82 V at slow_cold), and the shift register sending D0 first (the logic testbench). Both
+configurations end SIGNOFF PASS. Items that no row judges stand open in `signoff/pending`, among
+them the crossings, the carrier run's time step and the CI time.
 
-At slow_cold the carrier run reads no frame. Its 100 ps step warps the tank's resonance about 3.3%
-low (simulation-time document), and the model testbench's reference at 25 ps shows the same corner
-rising to 1.079 V by 4 to 5 us. Both stand in `signoff/pending`. The sequencer's routed netlist
-holds 41 cells and 618 transistors, against 38 cells and 590 from the plain Yosys mapping it
-replaced. The clock tree adds three clkbuf_2 and the hold repair one dlygate4sd3_1. The model's
-rail against available power is in the tag model document.
+The carrier run steps at 25 ps and co-simulates the sequencer's RTL in Icarus through ngspice's
+d_cosim, with the cells' supply current and drive stood in by fitted charges and resistances
+(`benches/sequencer_cosim.spice`). Against 12.5 ps (commit 5e9c0b2) the same bits are read at
+every corner, but the rails at slow_cold and fast_hot move by 15 to 33 mV (`timestep` in
+`signoff/pending`). The stand-in does not draw what the cells draw while the rail comes up, so the
+start is optimistic (`carrier_cosim_start`). The sequencer's routed netlist holds 41 cells and 618
+transistors, against 38 cells and 590 from the plain Yosys mapping it replaced. The clock tree adds
+three clkbuf_2 and the hold repair one dlygate4sd3_1. The model's rail against available power is
+in the tag model document.
 
-That CI run took 3133 s of wall time and 13,402 s (223 minutes) of user CPU time on 8 cores, with a
-`make sweep-power` running beside it. A second `.ci/run`, of commit a7d9399 (the same circuits,
-testbenches and logic, with these documents), took 2879 s of wall time and 14,645 s (244 minutes)
-with one `make model` beside it for its first 14 minutes, and gave the same figures. Both are far over the aim of 120 minutes
-of CPU time and 30 minutes of wall time. The simulation-time document gives the time of each
-testbench, and `cpu_budget` stands open in `signoff/pending`.
+That CI run took 1229 s of wall time and 7,842 s (130.7 minutes) of user CPU time on 8 cores, with
+nothing else running, against the aim of 120 minutes of CPU time. The simulation-time document
+gives the time of each testbench, and `cpu_budget` stands open in `signoff/pending`.
 
 ## Ports
 
