@@ -1,21 +1,13 @@
 * clamp testbench: loop phase margin, broken at the shunt gate, over the clamp's current range, then the onset and idle current of the closed clamp
 .include circuits/clamp.spice
+.include benches/store.spice
 
 * rectifier stand-in
 * The Norton source has the rectifier's output resistance near 10 uA (1.6 kohm, worked from runs
 * of the core alone) and feeds the rectifier's own store of ten 100/20 MOS capacitors.
 inorton 0 rail dc 1m
 rsource rail 0 1.6k
-xstore1 0 rail 0 0 sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58
-xstore2 0 rail 0 0 sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58
-xstore3 0 rail 0 0 sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58
-xstore4 0 rail 0 0 sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58
-xstore5 0 rail 0 0 sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58
-xstore6 0 rail 0 0 sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58
-xstore7 0 rail 0 0 sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58
-xstore8 0 rail 0 0 sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58
-xstore9 0 rail 0 0 sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58
-xstore10 0 rail 0 0 sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58
+xstore rail rectifier_store
 
 * loop opened at the shunt gate by double injection (a series voltage and a shunt current)
 xsense rail 0 senseout clamp_sense
