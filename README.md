@@ -152,7 +152,9 @@ three clkbuf_2 and the hold repair one dlygate4sd3_1. The model's rail against a
 in the tag model document.
 
 That CI run took 1229 s of wall time and 7,842 s (130.7 minutes) of user CPU time on 8 cores, with
-nothing else running, against the aim of 120 minutes of CPU time. The simulation-time document
+nothing else running, against the aim of 120 minutes of CPU time. A second run, of commit fa9cb11
+(the same circuits, with the store of the clamp testbenches shared), gave the same figures in
+1478 s and 156.7 minutes. The simulation-time document
 gives the time of each testbench, and `cpu_budget` stands open in `signoff/pending`.
 
 ## Ports
